@@ -1,0 +1,39 @@
+# ph_adc build
+
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+CELL_LIB := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+CELL_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+RTL := $(wildcard rtl/*.sv)
+LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
+export TMPDIR := /tmp
+
+.PHONY: all netlists logic test clean
+
+all: netlists logic
+
+# Netlist the xschem leaves
+netlists: $(LEAVES:%=build/xschem/%.spice)
+
+build/xschem/%.spice: xschem/%.sch
+	@mkdir -p build/xschem $(HOME)/.xschem
+	@rm -f $@
+	cd xschem && xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o ../build/xschem $*.sch
+	@test -s $@ || { echo "xschem wrote no netlist for $*"; exit 1; }
+
+# Synthesize the logic and write it as kit cells
+logic: build/logic/ph_adc_logic.spice
+
+build/logic/ph_adc_logic.json: $(RTL) rtl/synth.ys
+	@mkdir -p build/logic
+	cp $(CELL_LIB) build/logic/cells.lib
+	yosys -q -s rtl/synth.ys -l build/logic/yosys.log
+
+build/logic/ph_adc_logic.spice: build/logic/ph_adc_logic.json scripts/logic_to_spice.py
+	python3 scripts/logic_to_spice.py $< $(CELL_SPICE) $@ --top ph_adc_logic
+
+# Run the project's own tests
+test:
+	python3 -m pytest -q tests
+
+clean:
+	rm -rf build

@@ -1,0 +1,3 @@
+front end gain trim fragment
+.include ../trim_range/gain.inc
+.end

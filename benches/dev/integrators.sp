@@ -1,0 +1,3 @@
+Integrator loop gains
+.include ../loops/integrators.inc
+.end

@@ -1,0 +1,4 @@
+Reference blocks development
+.include ../loops/dump.inc
+.include ../trim_range/offset.inc
+.end

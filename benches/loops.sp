@@ -1,0 +1,5 @@
+ph_adc loop gains of every feedback amplifier
+.include loops/v2i.inc
+.include loops/integrators.inc
+.include loops/dump.inc
+.end

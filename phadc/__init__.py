@@ -1,0 +1,1 @@
+"""ph_adc measurement, decode and model code."""

@@ -1,0 +1,124 @@
+import pytest
+
+from phadc import offset_trim, spice_run
+from phadc.offset_trim import MIDDLE, PH_4, PH_10, PROBE
+
+STEP = 0.35e-3
+SEGMENT = 0.0006
+
+
+def model(gain_error, offset):
+    """Estimate of a converter with a gain error and an input offset, trimmed like the real one."""
+    def estimate(v_in, gain_code, offset_code):
+        return (v_in + offset) * (1 + gain_error) / (1 + SEGMENT * gain_code) + offset_code * STEP
+    return estimate
+
+
+def characterization(estimate):
+    found = {}
+    for gain in (-PROBE, 0, PROBE):
+        for v_in in (PH_4, PH_10):
+            found[gain, 0, v_in] = estimate(v_in, gain, 0)
+    for offset in (-PROBE, PROBE):
+        found[0, offset, PH_10] = estimate(PH_10, 0, offset)
+    return found
+
+
+def test_buffer_inputs_follow_the_nernst_slope():
+    assert PH_4 - MIDDLE == pytest.approx(0.17748, abs=1e-5)
+    assert MIDDLE - PH_10 == pytest.approx(0.17748, abs=1e-5)
+
+
+def test_estimate_from_balance():
+    assert offset_trim.estimate(0.9e-6, -1.0e-6) == pytest.approx(0.9)
+    assert offset_trim.estimate(1.0e-6, -0.9e-6) > offset_trim.estimate(0.9e-6, -1.0e-6)
+    with pytest.raises(offset_trim.TrimError):
+        offset_trim.estimate(-1.0e-6, 0.9e-6)
+    with pytest.raises(offset_trim.TrimError):
+        offset_trim.estimate(float("nan"), 0.9e-6)
+
+
+@pytest.mark.parametrize("error, code", [(3.3e-3, -9), (-3.3e-3, 9), (30e-3, -64), (-30e-3, 63)])
+def test_offset_code(error, code):
+    assert offset_trim.choose_offset(error, STEP) == code
+    if abs(code) < 60:
+        assert abs(error + code * STEP) < STEP / 2
+
+
+def test_offset_code_needs_a_step():
+    with pytest.raises(offset_trim.TrimError):
+        offset_trim.choose_offset(1e-3, 0.0)
+
+
+@pytest.mark.parametrize("gain_error, code", [(0.003, 5), (-0.003, -5), (0.0, 0)])
+def test_gain_code(gain_error, code):
+    slopes = {gain: (1 + gain_error) / (1 + SEGMENT * gain) for gain in (-PROBE, 0, PROBE)}
+    assert offset_trim.choose_gain(slopes) == code
+
+
+@pytest.mark.parametrize("gain_error, offset", [(0.003, 2e-3), (-0.004, -2e-3), (0.002, -5e-3), (-0.001, 4e-3)])
+def test_plan_trims_both_signs(gain_error, offset):
+    estimate = model(gain_error, offset)
+    gain, code, error, step = offset_trim.plan(characterization(estimate))
+    assert step == pytest.approx(STEP, rel=1e-6)
+    assert error == pytest.approx(estimate(MIDDLE, gain, 0) - MIDDLE, abs=5e-6)
+    assert abs(estimate(MIDDLE, gain, code) - MIDDLE) <= STEP / 2 + 1e-6
+    slope = (estimate(PH_4, gain, code) - estimate(PH_10, gain, code)) / (PH_4 - PH_10)
+    assert abs(slope - 1) < SEGMENT
+
+
+def test_plan_needs_every_point():
+    found = characterization(model(0.0, 0.0))
+    del found[0, PROBE, PH_10]
+    with pytest.raises(offset_trim.TrimError):
+        offset_trim.plan(found)
+
+
+def test_select_lines():
+    levels = spice_run.tap_levels(0)
+    names = spice_run.tap_select_names()
+    on = {name for name, level in zip(names, levels) if level}
+    assert "sel_lo[0]" in on and "sel_hi[8]" in on and "sel_lo_b[0]" not in on
+    assert sum(levels) == 1 + 7 + 1 + 15
+    assert spice_run.trim_levels(-1)[:7] == [1] * 7
+    assert spice_run.trim_levels(-64)[:7] == [0] * 6 + [1]
+    assert spice_run.trim_levels(63)[:7] == [1] * 6 + [0]
+
+
+def write_setting(path, rows):
+    text = "v-sweep net input signal reference offset\n"
+    path.write_text(text + "\n".join(" ".join(str(value) for value in row) for row in rows) + "\n")
+
+
+def test_read_setting(tmp_path):
+    path = tmp_path / "setting.txt"
+    write_setting(path, [(0, 0.9e-6, MIDDLE, 1.5e-6, 2e-6, 0), (1.8, -1.0e-6, MIDDLE, 1.5e-6, 2e-6, 0)])
+    estimates, signal, reference, _ = offset_trim.read_setting(path, 1.8, (MIDDLE,))
+    assert estimates[MIDDLE] == pytest.approx(0.9)
+    assert signal == 1.5e-6 and reference == 2e-6
+
+
+@pytest.mark.parametrize("rows, error", [
+    ([(0, 0.9e-6, MIDDLE, 1.5e-6, 2e-6, 0)], offset_trim.TrimError),
+    ([(0, 0.9e-6, MIDDLE, 1.5e-6, 2e-6, 0), (1.8, "x", MIDDLE, 1.5e-6, 2e-6, 0)], spice_run.SpiceError),
+    ([(0, 0.9e-6, MIDDLE, 1.5e-6, 2e-6, 0), (1.8, "nan", MIDDLE, 1.5e-6, 2e-6, 0)], spice_run.SpiceError),
+    ([(0, 0.9e-6, MIDDLE, 1.5e-6, 2e-6, 0), (1.8, -1e-6, MIDDLE, 1.5e-6, 2e-6)], spice_run.SpiceError),
+    ([(0, 0.9e-6, PH_4, 1.5e-6, 2e-6, 0), (1.8, -1e-6, PH_4, 1.5e-6, 2e-6, 0)], offset_trim.TrimError),
+    ([(0, 0.9e-6, MIDDLE, 1.5e-6, 0.2e-6, 0), (1.8, -1e-6, MIDDLE, 1.5e-6, 0.2e-6, 0)], offset_trim.TrimError),
+])
+def test_read_setting_rejects_garbled(tmp_path, rows, error):
+    path = tmp_path / "setting.txt"
+    write_setting(path, rows)
+    with pytest.raises(error):
+        offset_trim.read_setting(path, 1.8, (MIDDLE,))
+
+
+def test_read_setting_missing_file(tmp_path):
+    with pytest.raises(spice_run.SpiceError):
+        offset_trim.read_setting(tmp_path / "absent.txt", 1.8, (MIDDLE,))
+
+
+def test_main_fails_outside_signoff(monkeypatch):
+    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD"):
+        monkeypatch.delenv(name, raising=False)
+    assert offset_trim.main() != 0
