@@ -22,6 +22,7 @@ foreach ph_value 4 10
   let vcm = v(xdut.xmodulator.vcm)
   let supply = -i(vdd)
   wrdata conversion_ph{$ph_value}.txt clk rst bitstream electrode x1 x2 vcm supply
+  rusage time
 end
 .endc
 .end

@@ -65,3 +65,84 @@ Bench current sources in triode
    A pfet_01v8 stand-in source needed about 1.3 V of source-gate voltage at 2 uA, so the
    cascode bias of the loop-gain bench was referenced to the diode instead of a fixed
    voltage.
+
+Front end
+---------
+
+Converter loop margin of 12 to 21 degrees
+   With a 0.5 uA OTA tail the loop crossed over near the pole of the pass stack's middle
+   node (about 470 kHz), made worse by the string capacitance. The tail now carries 62 nA,
+   which puts the crossover near 60 kHz, and the worst margin is about 63 degrees.
+
+Noise of the OTA's nfet mirror
+   The noise bench gave 68 uV at tt (79 uV at ss_cold) against 60 uV. The undegenerated
+   nfet mirror of each converter OTA gave 58 of the 68 uV, because the input pair runs at
+   31 nA a side and refers every folding-device current to the input through a small gm.
+   The mirror now has 1.6 Mohm of res_high_po degeneration, the cascode gate is lifted by
+   1.2 Mohm to keep the mirror's headroom, and the pfet folding sources are 40 um stacks.
+   The noise is now 35 uV at tt and 38 uV at ss_cold.
+
+Folding cascode squeezed at ss_cold
+   Stacking only the bias diode and folding sources raised the current of the device that
+   sets the nfet cascode bias and left the cascode 0.098 V at ss_cold. That device is now
+   a 40 um stack as well.
+
+A bench net named like a parameter
+   A deck net called vdd next to `.param vdd` became the node `{vdd}` and gave a singular
+   matrix. Bench nets that sit beside a parameter of the same name are renamed.
+
+DC sweeps that cost a full operating point each
+   Under the compatibility mode that the sign-off runs use, ngspice solves every DC sweep
+   point from scratch with gmin stepping, so the 128-code gain sweep took 9 to 13 minutes a
+   corner. It is now one transient staircase (the tap index steps every 20 us), which agrees
+   with the DC sweep within 3e-6 in gain and runs in about 2 minutes.
+
+Reference DAC, bias and vcm
+---------------------------
+
+Dump node swinging with every decision
+   A class-A dump buffer could only sink its standing current, so when d toggled the dump
+   node swung 0.57 V and was still 0.36 V off 5 us later, and the charge of the steered
+   node then landed on sum at the next switch. The DAC now has a complement group of 19
+   units that draws from dump whenever the steered group draws from sum, so the buffer sees
+   a constant 1.9 uA. It costs 1.9 uA of supply. A class-AB buffer would save it and is not
+   built.
+
+Mult on poly resistors
+   `m` on a res_high_po instance did not scale its current in ngspice with this kit.
+   Parallel resistors are drawn as separate instances.
+
+A pfet with no valid model at ss
+   pfet_01v8 at W = 0.42 um and L = 20 um stops ngspice at ss with a fatal model error
+   (a negative Pclm in that bin). Long pfets are at least 1 um wide.
+
+Bias start-up too weak at ss_cold
+   The beta multiplier's start-up pull-down held the start-up device on below 1.65 V at
+   ss_cold. The pull-down is now four times the core nfet.
+
+Offset DAC off by 2.3 steps at code 0
+   Channel-length modulation of the feed group moved the zero. The sink is now a stacked,
+   cascoded diode.
+
+Offset DAC noise
+   The undegenerated nfet sink gave 4.9 uV. 6.8 Mohm of degeneration brings it to 2.0 uV.
+
+Offset steps read 7% apart
+   At the default tolerance the 0.58 nA steps read up to 7% off. The offset fragment runs
+   at reltol 1e-5.
+
+Complement switch that could not conduct
+   A pfet-only switch from the complement group to its alternate node could not turn on
+   (pfet threshold near 1 V there). It is a transmission gate.
+
+Measurements
+------------
+
+Noise analysis with no AC input
+   Without `ac 1` on the input source ngspice aborts .noise with only a warning. The bench
+   sets it and fails on any aborted analysis.
+
+Noise referred through the electrode
+   Referring the circuit noise to the electrode source divides it by the electrode's
+   0.8 kHz pole and gives meaningless millivolts. The bench refers it to the converter's
+   input pin, which is what the converter measures.

@@ -51,10 +51,12 @@ found by reading alone and are not yet shown by a simulation say so.
        after a decision of 1 it flows through the reset switch (about 0.5 mV, changing
        with the previous conversion).
      - Moderate
-     - The DAC gates its steered units with rst, and the comparator holds d = 0 while rst
-       is high, so all DAC current goes to the dump node in period 0.
-     - A run of two consecutive conversions with the first ending on a decision of 1 is
-       still to be made and recorded; the conversion bench makes one conversion a run.
+     - The DAC steers its 19 units with NOR(d_b, rst), and the comparator also holds d = 0
+       while rst is high, so every DAC current goes to the dump node in period 0. The offset
+       DAC's share (at most 37 nA at the trim ends) still flows through the switch, which
+       leaves under 0.1 mV on x1 and is not integrated.
+     - The two_conversions bench, run once at tt at pH 5, where the comparator would decide
+       1 on the edge that starts period 0 (record in runs/)
    * - Resistor heads have no temperature coefficient in the kit's model, so narrow trim
        segments move the gain ratio at the ends of the trim range while code 0 shows
        nothing.

@@ -291,7 +291,12 @@ def main():
         log = spice_run.run(bench.folder, "noise_devices",
                             deck(bench, case_lines(bench, cases, 0, summary=True)))
         check_operating(spice_run.echoed(log, "operating"), cases)
-        shares, coherent = device_shares(*(bench.folder / f"{case[0]}.txt" for case in cases), duty(v_in))
+        tables = [bench.folder / f"{case[0]}.txt" for case in cases]
+        shares, coherent = device_shares(*tables, duty(v_in))
+
+        # Remove the per-device tables, some 25 MB each, once they are read
+        for table in tables:
+            table.unlink()
         for device, rms in shares[:SHOWN_DEVICES]:
             print(f"noise: at {v_in:g} V, {rms * 1e6:.2f} uV from {device}", flush=True)
         print(f"noise: at {v_in:g} V, {coherent * 1e6:.2f} uV with each device's two states averaged "

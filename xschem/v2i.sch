@@ -44,38 +44,38 @@ C {devices/lab_pin.sym} 20 630 0 0 {name=l21 lab=vss}
 C {devices/lab_pin.sym} -20 600 0 0 {name=l22 lab=ibias}
 C {devices/lab_pin.sym} 20 600 0 0 {name=l23 lab=vss}
 T {0.25 uA into vcp diode} 40 580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 0 0 0 {name=MPB L=20 W=2 nf=1 mult=2
-ad=0.58 pd=4.58 as=0.58 ps=4.58
+C {sky130_fd_pr/pfet_01v8.sym} 400 0 0 0 {name=MPB1 L=20 W=4 nf=1 mult=2
+ad=1.16 pd=8.58 as=1.16 ps=8.58
 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 -30 0 0 {name=l24 lab=vdd}
-C {devices/lab_pin.sym} 420 30 0 0 {name=l25 lab=vbp}
+C {devices/lab_pin.sym} 420 30 0 0 {name=l25 lab=pb}
 C {devices/lab_pin.sym} 380 0 0 0 {name=l26 lab=vbp}
 C {devices/lab_pin.sym} 420 0 0 0 {name=l27 lab=vdd}
-T {vbp diode 0.25 uA as two copies of the 0.125 uA folding source} 440 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 200 0 0 {name=MPSA L=20 W=2 nf=1 mult=1
-ad=0.58 pd=4.58 as=0.58 ps=4.58
+T {vbp diode upper half, 0.25 uA as two copies of the folding source} 440 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 400 200 0 0 {name=MPSA1 L=20 W=4 nf=1 mult=1
+ad=1.16 pd=8.58 as=1.16 ps=8.58
 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 170 0 0 {name=l28 lab=vdd}
-C {devices/lab_pin.sym} 420 230 0 0 {name=l29 lab=fa}
+C {devices/lab_pin.sym} 420 230 0 0 {name=l29 lab=psa}
 C {devices/lab_pin.sym} 380 200 0 0 {name=l30 lab=vbp}
 C {devices/lab_pin.sym} 420 200 0 0 {name=l31 lab=vdd}
-T {folding source 0.125 uA, L=20 for noise} 440 180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 400 0 0 {name=MPSB L=20 W=2 nf=1 mult=1
-ad=0.58 pd=4.58 as=0.58 ps=4.58
+T {folding source upper half, 0.125 uA, a 40 um stack halves its noise current at the same saturation voltage} 440 180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 400 400 0 0 {name=MPSB1 L=20 W=4 nf=1 mult=1
+ad=1.16 pd=8.58 as=1.16 ps=8.58
 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 370 0 0 {name=l32 lab=vdd}
-C {devices/lab_pin.sym} 420 430 0 0 {name=l33 lab=fb}
+C {devices/lab_pin.sym} 420 430 0 0 {name=l33 lab=psb}
 C {devices/lab_pin.sym} 380 400 0 0 {name=l34 lab=vbp}
 C {devices/lab_pin.sym} 420 400 0 0 {name=l35 lab=vdd}
-T {folding source 0.125 uA, L=20 for noise} 440 380 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 600 0 0 {name=MPN L=20 W=2 nf=1 mult=1
-ad=0.58 pd=4.58 as=0.58 ps=4.58
+T {folding source upper half, equal to MPSA1} 440 380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 400 600 0 0 {name=MPN1 L=20 W=4 nf=1 mult=1
+ad=1.16 pd=8.58 as=1.16 ps=8.58
 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 570 0 0 {name=l36 lab=vdd}
-C {devices/lab_pin.sym} 420 630 0 0 {name=l37 lab=vcn}
+C {devices/lab_pin.sym} 420 630 0 0 {name=l37 lab=pn}
 C {devices/lab_pin.sym} 380 600 0 0 {name=l38 lab=vbp}
 C {devices/lab_pin.sym} 420 600 0 0 {name=l39 lab=vdd}
-T {0.125 uA into vcn diode} 440 580 0 0 0.2 0.2 {}
+T {0.125 uA into vcn diode, upper half, a stack like the vbp diode so the copy ratio holds} 440 580 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 800 0 0 0 {name=MPCD L=20 W=1 nf=1 mult=1
 ad=0.29 pd=2.58 as=0.29 ps=2.58
 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -120,10 +120,10 @@ C {sky130_fd_pr/nfet_01v8.sym} 1200 0 0 0 {name=MNND L=8 W=0.5 nf=1 mult=1
 ad=0.145 pd=1.58 as=0.145 ps=1.58
 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 -30 0 0 {name=l60 lab=vcn}
-C {devices/lab_pin.sym} 1220 30 0 0 {name=l61 lab=vss}
+C {devices/lab_pin.sym} 1220 30 0 0 {name=l61 lab=sn}
 C {devices/lab_pin.sym} 1180 0 0 0 {name=l62 lab=vcn}
 C {devices/lab_pin.sym} 1220 0 0 0 {name=l63 lab=vss}
-T {weak diode sets vcn above the mirror gate} 1240 -20 0 0 0.2 0.2 {}
+T {weak diode on RND sets vcn above the mirror gate and its degeneration} 1240 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 200 0 0 {name=MNCA L=2 W=2 nf=1 mult=1
 ad=0.58 pd=4.58 as=0.58 ps=4.58
 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -144,18 +144,18 @@ C {sky130_fd_pr/nfet_01v8.sym} 1200 600 0 0 {name=MNMA L=8 W=2 nf=1 mult=1
 ad=0.58 pd=4.58 as=0.58 ps=4.58
 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 570 0 0 {name=l72 lab=na}
-C {devices/lab_pin.sym} 1220 630 0 0 {name=l73 lab=vss}
+C {devices/lab_pin.sym} 1220 630 0 0 {name=l73 lab=sa}
 C {devices/lab_pin.sym} 1180 600 0 0 {name=l74 lab=ma}
 C {devices/lab_pin.sym} 1220 600 0 0 {name=l75 lab=vss}
-T {mirror 0.125 uA, long for noise} 1240 580 0 0 0.2 0.2 {}
+T {mirror 94 nA, long for noise} 1240 580 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 800 0 0 {name=MNMB L=8 W=2 nf=1 mult=1
 ad=0.58 pd=4.58 as=0.58 ps=4.58
 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 770 0 0 {name=l76 lab=nb}
-C {devices/lab_pin.sym} 1220 830 0 0 {name=l77 lab=vss}
+C {devices/lab_pin.sym} 1220 830 0 0 {name=l77 lab=sb}
 C {devices/lab_pin.sym} 1180 800 0 0 {name=l78 lab=ma}
 C {devices/lab_pin.sym} 1220 800 0 0 {name=l79 lab=vss}
-T {mirror 0.125 uA, long for noise} 1240 780 0 0 0.2 0.2 {}
+T {mirror 94 nA, long for noise} 1240 780 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1600 0 0 0 {name=MPP1 L=20 W=60 nf=1 mult=1
 ad=17.4 pd=120.58 as=17.4 ps=120.58
 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -204,3 +204,50 @@ C {devices/lab_pin.sym} 2020 430 0 0 {name=l101 lab=out}
 C {devices/lab_pin.sym} 1980 400 0 0 {name=l102 lab=vcp}
 C {devices/lab_pin.sym} 2020 400 0 0 {name=l103 lab=vdd}
 T {copy cascode, equal to pass cascode} 2040 380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 2400 600 0 0 {name=RMA L=1600 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 2400 570 0 0 {name=l104 lab=sa}
+C {devices/lab_pin.sym} 2400 630 0 0 {name=l105 lab=vss}
+C {devices/lab_pin.sym} 2380 600 0 0 {name=l106 lab=vss}
+T {1.6 Mohm, 0.15 V at 94 nA, so the mirror's own noise current falls about five times and its drain keeps 0.1 V at ss_cold} 2440 580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 2400 800 0 0 {name=RMB L=1600 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 2400 770 0 0 {name=l107 lab=sb}
+C {devices/lab_pin.sym} 2400 830 0 0 {name=l108 lab=vss}
+C {devices/lab_pin.sym} 2380 800 0 0 {name=l109 lab=vss}
+T {equal to RMA} 2440 780 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 2400 0 0 0 {name=RND L=1200 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 2400 -30 0 0 {name=l110 lab=sn}
+C {devices/lab_pin.sym} 2400 30 0 0 {name=l111 lab=vss}
+C {devices/lab_pin.sym} 2380 0 0 0 {name=l112 lab=vss}
+T {1.2 Mohm, 0.15 V at 0.125 uA, lifts vcn by the mirror's degeneration so the mirror drains keep their headroom} 2440 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3400 0 0 0 {name=MPB2 L=20 W=4 nf=1 mult=2
+ad=1.16 pd=8.58 as=1.16 ps=8.58
+nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3420 -30 0 0 {name=l113 lab=pb}
+C {devices/lab_pin.sym} 3420 30 0 0 {name=l114 lab=vbp}
+C {devices/lab_pin.sym} 3380 0 0 0 {name=l115 lab=vbp}
+C {devices/lab_pin.sym} 3420 0 0 0 {name=l116 lab=vdd}
+T {vbp diode lower half} 3440 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3400 200 0 0 {name=MPSA2 L=20 W=4 nf=1 mult=1
+ad=1.16 pd=8.58 as=1.16 ps=8.58
+nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3420 170 0 0 {name=l117 lab=psa}
+C {devices/lab_pin.sym} 3420 230 0 0 {name=l118 lab=fa}
+C {devices/lab_pin.sym} 3380 200 0 0 {name=l119 lab=vbp}
+C {devices/lab_pin.sym} 3420 200 0 0 {name=l120 lab=vdd}
+T {folding source lower half} 3440 180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3400 400 0 0 {name=MPSB2 L=20 W=4 nf=1 mult=1
+ad=1.16 pd=8.58 as=1.16 ps=8.58
+nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3420 370 0 0 {name=l121 lab=psb}
+C {devices/lab_pin.sym} 3420 430 0 0 {name=l122 lab=fb}
+C {devices/lab_pin.sym} 3380 400 0 0 {name=l123 lab=vbp}
+C {devices/lab_pin.sym} 3420 400 0 0 {name=l124 lab=vdd}
+T {folding source lower half} 3440 380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3400 600 0 0 {name=MPN2 L=20 W=4 nf=1 mult=1
+ad=1.16 pd=8.58 as=1.16 ps=8.58
+nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3420 570 0 0 {name=l125 lab=pn}
+C {devices/lab_pin.sym} 3420 630 0 0 {name=l126 lab=vcn}
+C {devices/lab_pin.sym} 3380 600 0 0 {name=l127 lab=vbp}
+C {devices/lab_pin.sym} 3420 600 0 0 {name=l128 lab=vdd}
+T {vcn source lower half} 3440 580 0 0 0.2 0.2 {}

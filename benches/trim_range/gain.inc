@@ -9,56 +9,85 @@ vtg_lowout tg_lowout 0 dc 0.9
 vtg_highout tg_highout 0 dc 0.9
 vtg_refout tg_refout 0 dc 0.9
 
-* Decode the tap selects from the swept tap index, which is the code plus 64
-vtg_code tg_code 0 dc 64
-btg_lo0 tg_lo0 0 v = (abs((floor(v(tg_code) + 0.5) - 8*floor(floor(v(tg_code) + 0.5)/8)) - 0) < 0.5) ? {vdd} : 0
-btg_lo1 tg_lo1 0 v = (abs((floor(v(tg_code) + 0.5) - 8*floor(floor(v(tg_code) + 0.5)/8)) - 1) < 0.5) ? {vdd} : 0
-btg_lo2 tg_lo2 0 v = (abs((floor(v(tg_code) + 0.5) - 8*floor(floor(v(tg_code) + 0.5)/8)) - 2) < 0.5) ? {vdd} : 0
-btg_lo3 tg_lo3 0 v = (abs((floor(v(tg_code) + 0.5) - 8*floor(floor(v(tg_code) + 0.5)/8)) - 3) < 0.5) ? {vdd} : 0
-btg_lo4 tg_lo4 0 v = (abs((floor(v(tg_code) + 0.5) - 8*floor(floor(v(tg_code) + 0.5)/8)) - 4) < 0.5) ? {vdd} : 0
-btg_lo5 tg_lo5 0 v = (abs((floor(v(tg_code) + 0.5) - 8*floor(floor(v(tg_code) + 0.5)/8)) - 5) < 0.5) ? {vdd} : 0
-btg_lo6 tg_lo6 0 v = (abs((floor(v(tg_code) + 0.5) - 8*floor(floor(v(tg_code) + 0.5)/8)) - 6) < 0.5) ? {vdd} : 0
-btg_lo7 tg_lo7 0 v = (abs((floor(v(tg_code) + 0.5) - 8*floor(floor(v(tg_code) + 0.5)/8)) - 7) < 0.5) ? {vdd} : 0
-btg_lob0 tg_lob0 0 v = (abs((floor(v(tg_code) + 0.5) - 8*floor(floor(v(tg_code) + 0.5)/8)) - 0) < 0.5) ? 0 : {vdd}
-btg_lob1 tg_lob1 0 v = (abs((floor(v(tg_code) + 0.5) - 8*floor(floor(v(tg_code) + 0.5)/8)) - 1) < 0.5) ? 0 : {vdd}
-btg_lob2 tg_lob2 0 v = (abs((floor(v(tg_code) + 0.5) - 8*floor(floor(v(tg_code) + 0.5)/8)) - 2) < 0.5) ? 0 : {vdd}
-btg_lob3 tg_lob3 0 v = (abs((floor(v(tg_code) + 0.5) - 8*floor(floor(v(tg_code) + 0.5)/8)) - 3) < 0.5) ? 0 : {vdd}
-btg_lob4 tg_lob4 0 v = (abs((floor(v(tg_code) + 0.5) - 8*floor(floor(v(tg_code) + 0.5)/8)) - 4) < 0.5) ? 0 : {vdd}
-btg_lob5 tg_lob5 0 v = (abs((floor(v(tg_code) + 0.5) - 8*floor(floor(v(tg_code) + 0.5)/8)) - 5) < 0.5) ? 0 : {vdd}
-btg_lob6 tg_lob6 0 v = (abs((floor(v(tg_code) + 0.5) - 8*floor(floor(v(tg_code) + 0.5)/8)) - 6) < 0.5) ? 0 : {vdd}
-btg_lob7 tg_lob7 0 v = (abs((floor(v(tg_code) + 0.5) - 8*floor(floor(v(tg_code) + 0.5)/8)) - 7) < 0.5) ? 0 : {vdd}
-btg_hi0 tg_hi0 0 v = (abs(floor(floor(v(tg_code) + 0.5)/8) - 0) < 0.5) ? {vdd} : 0
-btg_hi1 tg_hi1 0 v = (abs(floor(floor(v(tg_code) + 0.5)/8) - 1) < 0.5) ? {vdd} : 0
-btg_hi2 tg_hi2 0 v = (abs(floor(floor(v(tg_code) + 0.5)/8) - 2) < 0.5) ? {vdd} : 0
-btg_hi3 tg_hi3 0 v = (abs(floor(floor(v(tg_code) + 0.5)/8) - 3) < 0.5) ? {vdd} : 0
-btg_hi4 tg_hi4 0 v = (abs(floor(floor(v(tg_code) + 0.5)/8) - 4) < 0.5) ? {vdd} : 0
-btg_hi5 tg_hi5 0 v = (abs(floor(floor(v(tg_code) + 0.5)/8) - 5) < 0.5) ? {vdd} : 0
-btg_hi6 tg_hi6 0 v = (abs(floor(floor(v(tg_code) + 0.5)/8) - 6) < 0.5) ? {vdd} : 0
-btg_hi7 tg_hi7 0 v = (abs(floor(floor(v(tg_code) + 0.5)/8) - 7) < 0.5) ? {vdd} : 0
-btg_hi8 tg_hi8 0 v = (abs(floor(floor(v(tg_code) + 0.5)/8) - 8) < 0.5) ? {vdd} : 0
-btg_hi9 tg_hi9 0 v = (abs(floor(floor(v(tg_code) + 0.5)/8) - 9) < 0.5) ? {vdd} : 0
-btg_hi10 tg_hi10 0 v = (abs(floor(floor(v(tg_code) + 0.5)/8) - 10) < 0.5) ? {vdd} : 0
-btg_hi11 tg_hi11 0 v = (abs(floor(floor(v(tg_code) + 0.5)/8) - 11) < 0.5) ? {vdd} : 0
-btg_hi12 tg_hi12 0 v = (abs(floor(floor(v(tg_code) + 0.5)/8) - 12) < 0.5) ? {vdd} : 0
-btg_hi13 tg_hi13 0 v = (abs(floor(floor(v(tg_code) + 0.5)/8) - 13) < 0.5) ? {vdd} : 0
-btg_hi14 tg_hi14 0 v = (abs(floor(floor(v(tg_code) + 0.5)/8) - 14) < 0.5) ? {vdd} : 0
-btg_hi15 tg_hi15 0 v = (abs(floor(floor(v(tg_code) + 0.5)/8) - 15) < 0.5) ? {vdd} : 0
-btg_hib0 tg_hib0 0 v = (abs(floor(floor(v(tg_code) + 0.5)/8) - 0) < 0.5) ? 0 : {vdd}
-btg_hib1 tg_hib1 0 v = (abs(floor(floor(v(tg_code) + 0.5)/8) - 1) < 0.5) ? 0 : {vdd}
-btg_hib2 tg_hib2 0 v = (abs(floor(floor(v(tg_code) + 0.5)/8) - 2) < 0.5) ? 0 : {vdd}
-btg_hib3 tg_hib3 0 v = (abs(floor(floor(v(tg_code) + 0.5)/8) - 3) < 0.5) ? 0 : {vdd}
-btg_hib4 tg_hib4 0 v = (abs(floor(floor(v(tg_code) + 0.5)/8) - 4) < 0.5) ? 0 : {vdd}
-btg_hib5 tg_hib5 0 v = (abs(floor(floor(v(tg_code) + 0.5)/8) - 5) < 0.5) ? 0 : {vdd}
-btg_hib6 tg_hib6 0 v = (abs(floor(floor(v(tg_code) + 0.5)/8) - 6) < 0.5) ? 0 : {vdd}
-btg_hib7 tg_hib7 0 v = (abs(floor(floor(v(tg_code) + 0.5)/8) - 7) < 0.5) ? 0 : {vdd}
-btg_hib8 tg_hib8 0 v = (abs(floor(floor(v(tg_code) + 0.5)/8) - 8) < 0.5) ? 0 : {vdd}
-btg_hib9 tg_hib9 0 v = (abs(floor(floor(v(tg_code) + 0.5)/8) - 9) < 0.5) ? 0 : {vdd}
-btg_hib10 tg_hib10 0 v = (abs(floor(floor(v(tg_code) + 0.5)/8) - 10) < 0.5) ? 0 : {vdd}
-btg_hib11 tg_hib11 0 v = (abs(floor(floor(v(tg_code) + 0.5)/8) - 11) < 0.5) ? 0 : {vdd}
-btg_hib12 tg_hib12 0 v = (abs(floor(floor(v(tg_code) + 0.5)/8) - 12) < 0.5) ? 0 : {vdd}
-btg_hib13 tg_hib13 0 v = (abs(floor(floor(v(tg_code) + 0.5)/8) - 13) < 0.5) ? 0 : {vdd}
-btg_hib14 tg_hib14 0 v = (abs(floor(floor(v(tg_code) + 0.5)/8) - 14) < 0.5) ? 0 : {vdd}
-btg_hib15 tg_hib15 0 v = (abs(floor(floor(v(tg_code) + 0.5)/8) - 15) < 0.5) ? 0 : {vdd}
+* Step the tap index, which is the code plus 64, once every 20 us
+vtg_code tg_code 0 pwl(0 0 20u 0 22u 1 40u 1 42u 2 60u 2 62u 3 80u 3 82u 4 100u 4
++ 102u 5 120u 5 122u 6 140u 6 142u 7 160u 7 162u 8 180u 8 182u 9 200u 9
++ 202u 10 220u 10 222u 11 240u 11 242u 12 260u 12 262u 13 280u 13 282u 14 300u 14
++ 302u 15 320u 15 322u 16 340u 16 342u 17 360u 17 362u 18 380u 18 382u 19 400u 19
++ 402u 20 420u 20 422u 21 440u 21 442u 22 460u 22 462u 23 480u 23 482u 24 500u 24
++ 502u 25 520u 25 522u 26 540u 26 542u 27 560u 27 562u 28 580u 28 582u 29 600u 29
++ 602u 30 620u 30 622u 31 640u 31 642u 32 660u 32 662u 33 680u 33 682u 34 700u 34
++ 702u 35 720u 35 722u 36 740u 36 742u 37 760u 37 762u 38 780u 38 782u 39 800u 39
++ 802u 40 820u 40 822u 41 840u 41 842u 42 860u 42 862u 43 880u 43 882u 44 900u 44
++ 902u 45 920u 45 922u 46 940u 46 942u 47 960u 47 962u 48 980u 48 982u 49 1000u 49
++ 1002u 50 1020u 50 1022u 51 1040u 51 1042u 52 1060u 52 1062u 53 1080u 53 1082u 54 1100u 54
++ 1102u 55 1120u 55 1122u 56 1140u 56 1142u 57 1160u 57 1162u 58 1180u 58 1182u 59 1200u 59
++ 1202u 60 1220u 60 1222u 61 1240u 61 1242u 62 1260u 62 1262u 63 1280u 63 1282u 64 1300u 64
++ 1302u 65 1320u 65 1322u 66 1340u 66 1342u 67 1360u 67 1362u 68 1380u 68 1382u 69 1400u 69
++ 1402u 70 1420u 70 1422u 71 1440u 71 1442u 72 1460u 72 1462u 73 1480u 73 1482u 74 1500u 74
++ 1502u 75 1520u 75 1522u 76 1540u 76 1542u 77 1560u 77 1562u 78 1580u 78 1582u 79 1600u 79
++ 1602u 80 1620u 80 1622u 81 1640u 81 1642u 82 1660u 82 1662u 83 1680u 83 1682u 84 1700u 84
++ 1702u 85 1720u 85 1722u 86 1740u 86 1742u 87 1760u 87 1762u 88 1780u 88 1782u 89 1800u 89
++ 1802u 90 1820u 90 1822u 91 1840u 91 1842u 92 1860u 92 1862u 93 1880u 93 1882u 94 1900u 94
++ 1902u 95 1920u 95 1922u 96 1940u 96 1942u 97 1960u 97 1962u 98 1980u 98 1982u 99 2000u 99
++ 2002u 100 2020u 100 2022u 101 2040u 101 2042u 102 2060u 102 2062u 103 2080u 103 2082u 104 2100u 104
++ 2102u 105 2120u 105 2122u 106 2140u 106 2142u 107 2160u 107 2162u 108 2180u 108 2182u 109 2200u 109
++ 2202u 110 2220u 110 2222u 111 2240u 111 2242u 112 2260u 112 2262u 113 2280u 113 2282u 114 2300u 114
++ 2302u 115 2320u 115 2322u 116 2340u 116 2342u 117 2360u 117 2362u 118 2380u 118 2382u 119 2400u 119
++ 2402u 120 2420u 120 2422u 121 2440u 121 2442u 122 2460u 122 2462u 123 2480u 123 2482u 124 2500u 124
++ 2502u 125 2520u 125 2522u 126 2540u 126 2542u 127)
+
+* Decode the tap selects from the index
+* Each select ramps linearly with the distance from its own codes, so that neighbouring
+* codes hand over within the 2 us edge and the transient sees no jump.
+btg_lo0 tg_lo0 0 v = {vdd}*max(0, 1 - abs(v(tg_code) - 0 - 8*floor((v(tg_code) - 0)/8 + 0.5)))
+btg_lo1 tg_lo1 0 v = {vdd}*max(0, 1 - abs(v(tg_code) - 1 - 8*floor((v(tg_code) - 1)/8 + 0.5)))
+btg_lo2 tg_lo2 0 v = {vdd}*max(0, 1 - abs(v(tg_code) - 2 - 8*floor((v(tg_code) - 2)/8 + 0.5)))
+btg_lo3 tg_lo3 0 v = {vdd}*max(0, 1 - abs(v(tg_code) - 3 - 8*floor((v(tg_code) - 3)/8 + 0.5)))
+btg_lo4 tg_lo4 0 v = {vdd}*max(0, 1 - abs(v(tg_code) - 4 - 8*floor((v(tg_code) - 4)/8 + 0.5)))
+btg_lo5 tg_lo5 0 v = {vdd}*max(0, 1 - abs(v(tg_code) - 5 - 8*floor((v(tg_code) - 5)/8 + 0.5)))
+btg_lo6 tg_lo6 0 v = {vdd}*max(0, 1 - abs(v(tg_code) - 6 - 8*floor((v(tg_code) - 6)/8 + 0.5)))
+btg_lo7 tg_lo7 0 v = {vdd}*max(0, 1 - abs(v(tg_code) - 7 - 8*floor((v(tg_code) - 7)/8 + 0.5)))
+btg_lob0 tg_lob0 0 v = {vdd} - v(tg_lo0)
+btg_lob1 tg_lob1 0 v = {vdd} - v(tg_lo1)
+btg_lob2 tg_lob2 0 v = {vdd} - v(tg_lo2)
+btg_lob3 tg_lob3 0 v = {vdd} - v(tg_lo3)
+btg_lob4 tg_lob4 0 v = {vdd} - v(tg_lo4)
+btg_lob5 tg_lob5 0 v = {vdd} - v(tg_lo5)
+btg_lob6 tg_lob6 0 v = {vdd} - v(tg_lo6)
+btg_lob7 tg_lob7 0 v = {vdd} - v(tg_lo7)
+btg_hi0 tg_hi0 0 v = {vdd}*max(0, 1 - max(0, max(0 - v(tg_code), v(tg_code) - 7)))
+btg_hi1 tg_hi1 0 v = {vdd}*max(0, 1 - max(0, max(8 - v(tg_code), v(tg_code) - 15)))
+btg_hi2 tg_hi2 0 v = {vdd}*max(0, 1 - max(0, max(16 - v(tg_code), v(tg_code) - 23)))
+btg_hi3 tg_hi3 0 v = {vdd}*max(0, 1 - max(0, max(24 - v(tg_code), v(tg_code) - 31)))
+btg_hi4 tg_hi4 0 v = {vdd}*max(0, 1 - max(0, max(32 - v(tg_code), v(tg_code) - 39)))
+btg_hi5 tg_hi5 0 v = {vdd}*max(0, 1 - max(0, max(40 - v(tg_code), v(tg_code) - 47)))
+btg_hi6 tg_hi6 0 v = {vdd}*max(0, 1 - max(0, max(48 - v(tg_code), v(tg_code) - 55)))
+btg_hi7 tg_hi7 0 v = {vdd}*max(0, 1 - max(0, max(56 - v(tg_code), v(tg_code) - 63)))
+btg_hi8 tg_hi8 0 v = {vdd}*max(0, 1 - max(0, max(64 - v(tg_code), v(tg_code) - 71)))
+btg_hi9 tg_hi9 0 v = {vdd}*max(0, 1 - max(0, max(72 - v(tg_code), v(tg_code) - 79)))
+btg_hi10 tg_hi10 0 v = {vdd}*max(0, 1 - max(0, max(80 - v(tg_code), v(tg_code) - 87)))
+btg_hi11 tg_hi11 0 v = {vdd}*max(0, 1 - max(0, max(88 - v(tg_code), v(tg_code) - 95)))
+btg_hi12 tg_hi12 0 v = {vdd}*max(0, 1 - max(0, max(96 - v(tg_code), v(tg_code) - 103)))
+btg_hi13 tg_hi13 0 v = {vdd}*max(0, 1 - max(0, max(104 - v(tg_code), v(tg_code) - 111)))
+btg_hi14 tg_hi14 0 v = {vdd}*max(0, 1 - max(0, max(112 - v(tg_code), v(tg_code) - 119)))
+btg_hi15 tg_hi15 0 v = {vdd}*max(0, 1 - max(0, max(120 - v(tg_code), v(tg_code) - 127)))
+btg_hib0 tg_hib0 0 v = {vdd} - v(tg_hi0)
+btg_hib1 tg_hib1 0 v = {vdd} - v(tg_hi1)
+btg_hib2 tg_hib2 0 v = {vdd} - v(tg_hi2)
+btg_hib3 tg_hib3 0 v = {vdd} - v(tg_hi3)
+btg_hib4 tg_hib4 0 v = {vdd} - v(tg_hi4)
+btg_hib5 tg_hib5 0 v = {vdd} - v(tg_hi5)
+btg_hib6 tg_hib6 0 v = {vdd} - v(tg_hi6)
+btg_hib7 tg_hib7 0 v = {vdd} - v(tg_hi7)
+btg_hib8 tg_hib8 0 v = {vdd} - v(tg_hi8)
+btg_hib9 tg_hib9 0 v = {vdd} - v(tg_hi9)
+btg_hib10 tg_hib10 0 v = {vdd} - v(tg_hi10)
+btg_hib11 tg_hib11 0 v = {vdd} - v(tg_hi11)
+btg_hib12 tg_hib12 0 v = {vdd} - v(tg_hi12)
+btg_hib13 tg_hib13 0 v = {vdd} - v(tg_hi13)
+btg_hib14 tg_hib14 0 v = {vdd} - v(tg_hi14)
+btg_hib15 tg_hib15 0 v = {vdd} - v(tg_hi15)
 
 * Signal converter at 0.65 V
 rtg_low_e tg_lowsrc tg_low_in 10meg
@@ -166,15 +195,23 @@ xtg_ref_str 0 tg_ref_top reference_string
 
 .control
 
-* Sweep every gain code from -64 to +63
-* Tighten the tolerance far below the default, because a step is 0.06%. The higher
-* iteration limit lets a code start from the last one instead of stepping gmin.
-option reltol=1e-6 abstol=1e-15 itl2=400
-dc vtg_code 0 127 1
-option reltol=1e-3 abstol=1e-12 itl2=50
+* Step through every gain code from -64 to +63 in one transient
+* Use a transient, because under the HSPICE compatibility mode a DC sweep solves every point
+* from scratch with gmin stepping, some ten minutes for 128 codes. Each code settles for 18 us,
+* six time constants of the converter loop, and its gain then lies within 3e-6 of the DC value.
+* Tighten the tolerances far below the default, because a step is 0.06%.
+option reltol=1e-6 abstol=1e-15 itl4=50
+tran 20u 2560u
+option reltol=1e-3 abstol=1e-12 itl4=10
+
+* Read the currents at the end of each code's period
+linearize i(vtg_highout) i(vtg_lowout) i(vtg_refout)
+let tg_high = i(vtg_highout)[1,128]
+let tg_low = i(vtg_lowout)[1,128]
+let tg_ref = i(vtg_refout)[1,128]
 
 * Take each gain as the signal slope over the span times 1.2 V over the reference current
-let tg_gain = 1.2*(i(vtg_highout) - i(vtg_lowout))/0.5/i(vtg_refout)
+let tg_gain = 1.2*(tg_high - tg_low)/0.5/tg_ref
 let tg_up = 100*(tg_gain[0]/tg_gain[64] - 1)
 let tg_down = 100*(1 - tg_gain[127]/tg_gain[64])
 let tg_step = 100*vecmax(abs(tg_gain[1,127]/tg_gain[0,126] - 1))

@@ -1,3 +1,0 @@
-front end gain trim fragment
-.include ../trim_range/gain.inc
-.end

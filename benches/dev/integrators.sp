@@ -1,3 +1,0 @@
-Integrator loop gains
-.include ../loops/integrators.inc
-.end

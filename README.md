@@ -8,7 +8,30 @@ The diagram is drawn by `scripts/plot_block_diagram.py`.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the schematic (no layout is drawn yet), at the worst of the corners tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, 0 C, resistors and capacitors high) and ff_hot (ff, 1.9 V, 70 C, low). The whole-circuit figures come from `signoff sim signoff/ph_adc.toml conversion --corner tt,ss_cold,ff_hot` (runs/cpu_time.md), made before the last change to the v2i, and the others from `signoff sim signoff/ph_adc.toml noise loops v2i_linearity gain_drift startup trim_range --corner tt,ss_cold,ff_hot`, made on the committed netlists. The residual offset comes from the offset_trim bench's 40 mismatch samples at tt as `signoff run` makes them. The limits are the specification's.
+
+| Row | Limit | Worst figure | At |
+|---|---|---|---|
+| Conversion error, trims at zero (conversion_tt) | 2 mV at tt | 0.19 mV | tt |
+| Conversion error, trims at zero (conversion) | 5 mV | 0.26 mV | ss_cold |
+| Supply current (supply_current) | 50 uA at tt | 23.1 uA | tt |
+| Nonlinearity of the signal converter (linearity) | 0.5 mV | 0.035 mV | ff_hot |
+| Input-referred noise per conversion, estimate from .noise (noise) | 60 uV | 38.1 uV | ss_cold |
+| Gain change from 0 C to 70 C (gain_drift) | 0.2% | 0.028% | ff_hot |
+| Offset trim range, down and up | 16 mV | 22.0 mV, 22.2 mV | ss_cold, ff_hot |
+| Offset trim step | 0.5 mV | 0.350 mV | ff_hot |
+| Gain trim range, down and up | 3% | 3.63%, 3.98% | ff_hot |
+| Gain trim step | 0.1% | 0.063% | ss_cold |
+| Phase margin, converter loop | 55 deg | 63.4 deg | ss_cold |
+| Phase margin, integrator 1 | 55 deg | 105.8 deg | ff_hot |
+| Phase margin, integrator 2 | 55 deg | 74.0 deg | ff_hot |
+| Phase margin, dump buffer (a row of the project's own) | 55 deg | 81.8 deg | ss_cold |
+| Bias settling after a supply ramp (startup) | 100 us | 7.5 us | ss_cold |
+| Residual offset after trim (offset_after_trim) | 0.6 mV | see the sign-off report | tt, 40 samples |
+| Stretch: noise | 30 uV | 38.1 uV, not met | ss_cold |
+| Stretch: nonlinearity | 0.25 mV | 0.035 mV | ff_hot |
+
+The model, its agreement with the transistors, the decimator, the logic testbench and the logic's flow rows are not built yet, and stand on the open list in `signoff/pending` with every other open item.
 
 ## Using the project
 

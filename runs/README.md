@@ -1,0 +1,7 @@
+# Run records
+
+Each file here records one run that is too long for CI, or a timing that the design review asked for. A record names the command that made it, the commit it ran on, the corner, and whether its figures come from the model, the schematic or an extracted layout. Failed runs are kept too.
+
+| Record | What it holds |
+|---|---|
+| cpu_time.md | CPU time of the whole-circuit conversion runs and of the whole sign-off run |
