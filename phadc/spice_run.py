@@ -6,6 +6,8 @@ import re
 import subprocess
 from pathlib import Path
 
+from phadc import waveform
+
 ROOT = Path(__file__).resolve().parents[1]
 FRONT_END = ROOT / "spice" / "front_end.spice"
 MIDDLE_TAP = 64
@@ -165,29 +167,10 @@ def offset_dac(code=0, sum_node="sum"):
 
 def read_columns(path):
     """Columns of a wrdata file written with wr_singlescale and wr_vecnames, by name."""
-    path = Path(path)
     try:
-        lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
-    except OSError as error:
-        raise SpiceError(f"{path}: {error.strerror}") from error
-    if len(lines) < 2:
-        raise SpiceError(f"{path}: no data")
-    names = lines[0]
-    if len(set(names)) != len(names):
-        raise SpiceError(f"{path}: repeated column names")
-    columns = {name: [] for name in names}
-    for number, words in enumerate(lines[1:], start=2):
-        if len(words) != len(names):
-            raise SpiceError(f"{path}:{number}: {len(words)} values where {len(names)} are named")
-        for name, word in zip(names, words):
-            try:
-                value = float(word)
-            except ValueError as error:
-                raise SpiceError(f"{path}:{number}: {word!r} is not a number") from error
-            if not math.isfinite(value):
-                raise SpiceError(f"{path}:{number}: {name} is {word}")
-            columns[name].append(value)
-    return columns
+        return waveform.read_table(path, ordered=False)
+    except waveform.WaveformError as error:
+        raise SpiceError(str(error)) from error
 
 
 def echoed(text, tag):

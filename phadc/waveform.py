@@ -8,14 +8,17 @@ class WaveformError(Exception):
     pass
 
 
-def read_table(path):
-    """Columns of a wrdata file written with wr_singlescale and wr_vecnames, by name."""
+def read_table(path, ordered=True):
+    """Columns of a wrdata file written with wr_singlescale and wr_vecnames, by name.
+
+    With ordered, the first column (time) must never step back.
+    """
     path = Path(path)
     try:
         lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
     except OSError as error:
         raise WaveformError(f"{path}: {error.strerror}") from error
-    if len(lines) < 3:
+    if len(lines) < 2:
         raise WaveformError(f"{path}: no data")
     names = lines[0]
     columns = {name: [] for name in names}
@@ -34,7 +37,7 @@ def read_table(path):
             columns[name].append(value)
     time = columns[names[0]]
     # ngspice repeats a time point at some breakpoints, so only a step back is an error
-    if any(later < earlier for earlier, later in zip(time, time[1:])):
+    if ordered and any(later < earlier for earlier, later in zip(time, time[1:])):
         raise WaveformError(f"{path}: time steps back")
     return columns
 
