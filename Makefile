@@ -7,7 +7,7 @@ RTL := $(wildcard rtl/*.sv)
 LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 export TMPDIR := /tmp
 
-.PHONY: all netlists logic test clean
+.PHONY: all netlists logic test plots two-conversions clean
 
 all: netlists logic
 
@@ -34,6 +34,14 @@ build/logic/ph_adc_logic.spice: build/logic/ph_adc_logic.json scripts/logic_to_s
 # Run the project's own tests
 test:
 	python3 -m pytest -q tests
+
+# Draw the committed figures
+plots:
+	python3 scripts/plot_block_diagram.py doc/block_diagram.png
+
+# Run two consecutive conversions, a record too long for CI (see runs/two_conversions.md)
+two-conversions: all
+	signoff sim signoff/ph_adc.toml two_conversions --corner tt --out build/two_conv
 
 clean:
 	rm -rf build

@@ -5,3 +5,4 @@ Each file here records one run that is too long for CI, or a timing that the des
 | Record | What it holds |
 |---|---|
 | cpu_time.md | CPU time of the whole-circuit conversion runs and of the whole sign-off run |
+| two_conversions.md | Two consecutive conversions on the transistors, for the period-0 steering of the DAC |

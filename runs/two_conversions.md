@@ -1,6 +1,6 @@
 # Two consecutive conversions
 
-Made with `signoff sim signoff/ph_adc.toml two_conversions --corner tt --out build/two_conv` on the working tree that followed commit d59460f, with the v2i before its mirror degeneration. Figures are from the schematic.
+Made with `make two-conversions` (`signoff sim signoff/ph_adc.toml two_conversions --corner tt --out build/two_conv`) on the working tree that followed commit d59460f, with the v2i before its mirror degeneration. Figures are from the schematic.
 
 The electrode sits at pH 5 (1.0191 V at 27 C), where the ideal loop's state at the end of a conversion would make the comparator decide 1 on the edge that starts the next period 0. Any steered DAC current left on the summing node during that reset would change the second conversion's starting state and code.
 
