@@ -8,7 +8,7 @@ The diagram is drawn by `scripts/plot_block_diagram.py`.
 
 ## Results
 
-Every figure below comes from the schematic (no layout is drawn yet), at the worst of the corners tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, 0 C, resistors and capacitors high) and ff_hot (ff, 1.9 V, 70 C, low). The whole-circuit figures come from `signoff sim signoff/ph_adc.toml conversion --corner tt,ss_cold,ff_hot` (runs/cpu_time.md), made before the last change to the v2i, and the others from `signoff sim signoff/ph_adc.toml noise loops v2i_linearity gain_drift startup trim_range --corner tt,ss_cold,ff_hot`, made on the committed netlists. The residual offset comes from the offset_trim bench's 40 mismatch samples at tt as `signoff run` makes them. The limits are the specification's.
+Every figure below comes from the schematic (no layout is drawn yet), at the worst of the corners tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, 0 C, resistors and capacitors high) and ff_hot (ff, 1.9 V, 70 C, low). They are the figures of `signoff run signoff/ph_adc.toml`, run by `.ci/run` on a clean clone of commit 341a8a9, which ended SIGNOFF OPEN. The residual offset is the worst of the 40 mismatch samples at tt. The limits are the specification's.
 
 | Row | Limit | Worst figure | At |
 |---|---|---|---|
@@ -27,7 +27,7 @@ Every figure below comes from the schematic (no layout is drawn yet), at the wor
 | Phase margin, integrator 2 | 55 deg | 74.0 deg | ff_hot |
 | Phase margin, dump buffer (a row of the project's own) | 55 deg | 81.8 deg | ss_cold |
 | Bias settling after a supply ramp (startup) | 100 us | 7.5 us | ss_cold |
-| Residual offset after trim (offset_after_trim) | 0.6 mV | see the sign-off report | tt, 40 samples |
+| Residual offset after trim (offset_after_trim) | 0.6 mV | 0.235 mV | tt, 40 samples |
 | Stretch: noise | 30 uV | 38.1 uV, not met | ss_cold |
 | Stretch: nonlinearity | 0.25 mV | 0.035 mV | ff_hot |
 
