@@ -50,6 +50,8 @@ While you work on one bench, run it at one corner:
 
     signoff sim signoff/ph_adc.toml conversion --corner tt
 
+Runs too long for CI are make targets, and their records are kept in `runs/` with the command that made them. `make two-conversions` runs two consecutive whole-circuit conversions, and `make plots` redraws the committed figures.
+
 `bash .ci/run` installs what it needs, builds from source, runs the tests and signs off every configuration in `signoff/`, as CI does.
 
 ## Pins
