@@ -81,6 +81,33 @@ def combine(spectrum_0, spectrum_1, share):
     return np.asarray(frequency_0), np.sqrt(power)
 
 
+def charge_referred(frequency, output, transfer, fit_points=5):
+    """Input-referred density of the integrator's output noise, referred through an ideal
+    integrator with the converter's low-frequency transconductance.
+
+    The code weights the charge integrated on C1, so the converter's own roll-off above its
+    loop bandwidth must not divide the integrator's output noise there. The transfer must
+    fall as 1/f over the lowest fit_points points, where the integrator is ideal.
+    """
+    frequency = np.asarray(frequency, dtype=float)
+    output = np.asarray(output, dtype=float)
+    transfer = np.asarray(transfer, dtype=float)
+    if not (frequency.shape == output.shape == transfer.shape) or len(frequency) <= fit_points:
+        raise NoiseError(f"charge referral needs matching columns of more than {fit_points} points")
+    if not (np.all(np.isfinite(output)) and np.all(np.isfinite(transfer))):
+        raise NoiseError("the output noise or the transfer holds a value that is not a number")
+    if np.any(frequency <= 0) or np.any(transfer <= 0) or np.any(output < 0):
+        raise NoiseError("the frequencies and the transfer must be positive")
+
+    # Check the integrator's slope where the fit is taken
+    low = slice(0, fit_points)
+    slope = np.polyfit(np.log(frequency[low]), np.log(transfer[low]), 1)[0]
+    if abs(slope + 1.0) > 0.05:
+        raise NoiseError(f"the transfer falls as f^{slope:.3f} at the lowest frequencies, not as 1/f")
+    level = float(np.exp(np.mean(np.log(transfer[low] * frequency[low]))))
+    return output * frequency / level
+
+
 def read_spectrum(path, column="inoise_spectrum"):
     """Frequency and one density column of a wrdata file written with wr_vecnames."""
     path = Path(path)
@@ -107,6 +134,13 @@ def read_spectrum(path, column="inoise_spectrum"):
     if not (np.all(np.isfinite(frequency)) and np.all(np.isfinite(density))):
         raise NoiseError(f"{path}: a value is not a number")
     return frequency, density
+
+
+def referred_spectrum(path):
+    """Frequency and charge-referred input density of one noise table."""
+    frequency, input_density = read_spectrum(path)
+    _, output = read_spectrum(path, "onoise_spectrum")
+    return frequency, charge_referred(frequency, output, output / input_density)
 
 
 def worst(figures):
@@ -233,7 +267,8 @@ def device_shares(path_0, path_1, share):
             raise NoiseError(f"{path}: garbled table")
         columns[state] = dict(zip(names, table.T))
     frequency = columns[0]["frequency"]
-    gain = columns[0]["onoise_spectrum"] / columns[0]["inoise_spectrum"]
+    output = columns[0]["onoise_spectrum"]
+    gain = output / charge_referred(frequency, output, output / columns[0]["inoise_spectrum"])
     # A device's total is the column whose name heads its sources' columns
     heads = set()
     for other in columns[0]:
@@ -260,7 +295,8 @@ def main():
     # the figure is an estimate from .noise, weighted by the decimator's ramp.
     try:
         bench = spice_run.Bench()
-        print("noise: estimate from .noise, the input-referred density weighted by the decimator's "
+        print("noise: estimate from .noise, the integrator's output noise referred to the input through "
+              "an ideal integrator and weighted by the decimator's "
               f"ramp over {loop.DECISIONS} periods", flush=True)
 
         # Analyse both decision states at each input
@@ -273,7 +309,7 @@ def main():
         figures = {}
         for v_in in INPUTS:
             share = duty(v_in)
-            spectra = [read_spectrum(bench.folder / f"noise_{label(v_in)}_d{decision}.txt")
+            spectra = [referred_spectrum(bench.folder / f"noise_{label(v_in)}_d{decision}.txt")
                        for decision in (0, 1)]
             states = [weighted_rms(*spectrum) * 1e6 for spectrum in spectra]
             total = weighted_rms(*combine(spectra[0], spectra[1], share)) * 1e6

@@ -106,7 +106,9 @@ def test_device_shares_rank_the_loudest_first(tmp_path, loud):
     names = ["frequency", "inoise_spectrum", "onoise_spectrum",
              "onoise.m.a", "onoise.m.a.1overf", "onoise.m.b", "onoise.m.b.id"]
     levels = {loud: 3e-6, quiet: 1e-6}
-    rows = [[f, 1e-6, 2e-6, levels["a"], levels["a"], levels["b"], levels["b"]] for f in FREQUENCY]
+    # Output columns seen through an ideal integrator, so each device refers to a flat density
+    rows = [[f] + [value * 1e3 / f for value in (1e-6 * f / 1e3, 2e-6, levels["a"], levels["a"], levels["b"],
+                                                levels["b"])] for f in FREQUENCY]
     for state in (0, 1):
         write_spectrum(tmp_path / f"d{state}.txt", rows, " ".join(names))
     shares, coherent = noise.device_shares(tmp_path / "d0.txt", tmp_path / "d1.txt", 0.5)
@@ -129,3 +131,56 @@ def test_device_labels_and_resistors():
     shares = [("xbias.xrs.rbody", 3e-6), ("xbias.xrs.rhead", 4e-6), ("xbias.xmn1", 1e-3)]
     assert noise.resistor_share(shares) == pytest.approx(5e-6)
     assert noise.resistor_share(shares[2:]) == 0
+
+
+def integrator_transfer(corner_hz=None):
+    """An ideal integrator, optionally with a converter pole above its loop bandwidth."""
+    transfer = 1e3 / FREQUENCY
+    if corner_hz:
+        transfer = transfer / np.sqrt(1 + (FREQUENCY / corner_hz) ** 2)
+    return transfer
+
+
+def test_charge_referral_divides_by_the_ideal_integrator():
+    density = np.full_like(FREQUENCY, 20e-9)
+    output = density * integrator_transfer()
+    assert noise.charge_referred(FREQUENCY, output, integrator_transfer()) == pytest.approx(density, rel=1e-6)
+
+
+def test_charge_referral_ignores_the_converter_roll_off():
+    # Output noise of the same size, seen through a transfer that rolls off at 50 kHz
+    output = np.full_like(FREQUENCY, 1e-6)
+    plain = output / integrator_transfer()
+    referred = noise.charge_referred(FREQUENCY, output, integrator_transfer(50e3))
+    assert referred == pytest.approx(plain, rel=1e-6)
+    assert referred[-1] < 0.1 * (output / integrator_transfer(50e3))[-1]
+
+
+def test_charge_referral_catches_a_factor_of_two_in_the_transfer():
+    output = np.full_like(FREQUENCY, 1e-6)
+    single = noise.charge_referred(FREQUENCY, output, integrator_transfer())
+    double = noise.charge_referred(FREQUENCY, output, 2 * integrator_transfer())
+    assert double == pytest.approx(single / 2, rel=1e-9)
+
+
+@pytest.mark.parametrize("transfer", [
+    np.full_like(FREQUENCY, 1e3),
+    1e3 / FREQUENCY ** 2,
+])
+def test_charge_referral_fails_without_an_integrator_at_low_frequency(transfer):
+    with pytest.raises(noise.NoiseError):
+        noise.charge_referred(FREQUENCY, np.full_like(FREQUENCY, 1e-6), transfer)
+
+
+@pytest.mark.parametrize("damage", ["nan", "zero", "short"])
+def test_charge_referral_fails_on_garbled_columns(damage):
+    output = np.full_like(FREQUENCY, 1e-6)
+    transfer = integrator_transfer()
+    if damage == "nan":
+        output[10] = np.nan
+    elif damage == "zero":
+        transfer[10] = 0.0
+    else:
+        transfer = transfer[:-1]
+    with pytest.raises(noise.NoiseError):
+        noise.charge_referred(FREQUENCY, output, transfer)

@@ -100,22 +100,22 @@ C {devices/lab_pin.sym} 820 430 0 0 {name=l49 lab=gate}
 C {devices/lab_pin.sym} 780 400 0 0 {name=l50 lab=vcp}
 C {devices/lab_pin.sym} 820 400 0 0 {name=l51 lab=vdd}
 T {folding cascode} 840 380 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 600 0 0 {name=MIA L=2 W=10 nf=1 mult=1
-ad=2.9 pd=20.58 as=2.9 ps=20.58
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 600 0 0 {name=MIA L=4 W=40 nf=1 mult=1
+ad=11.6 pd=80.58 as=11.6 ps=80.58
 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 820 570 0 0 {name=l52 lab=fa}
 C {devices/lab_pin.sym} 820 630 0 0 {name=l53 lab=tail}
 C {devices/lab_pin.sym} 780 600 0 0 {name=l54 lab=sense}
 C {devices/lab_pin.sym} 820 600 0 0 {name=l55 lab=vss}
-T {lvt pair in weak inversion keeps the tail saturated at vin 0.65 V} 840 580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 800 0 0 {name=MIB L=2 W=10 nf=1 mult=1
-ad=2.9 pd=20.58 as=2.9 ps=20.58
+T {lvt pair in weak inversion keeps the tail saturated at vin 0.65 V, 160 um2 for flicker noise} 840 580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 800 0 0 {name=MIB L=4 W=40 nf=1 mult=1
+ad=11.6 pd=80.58 as=11.6 ps=80.58
 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 820 770 0 0 {name=l56 lab=fb}
 C {devices/lab_pin.sym} 820 830 0 0 {name=l57 lab=tail}
 C {devices/lab_pin.sym} 780 800 0 0 {name=l58 lab=vin}
 C {devices/lab_pin.sym} 820 800 0 0 {name=l59 lab=vss}
-T {lvt pair in weak inversion keeps the tail saturated at vin 0.65 V} 840 780 0 0 0.2 0.2 {}
+T {lvt pair in weak inversion keeps the tail saturated at vin 0.65 V, 160 um2 for flicker noise} 840 780 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 0 0 0 {name=MNND L=8 W=0.5 nf=1 mult=1
 ad=0.145 pd=1.58 as=0.145 ps=1.58
 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -140,38 +140,38 @@ C {devices/lab_pin.sym} 1220 430 0 0 {name=l69 lab=nb}
 C {devices/lab_pin.sym} 1180 400 0 0 {name=l70 lab=vcn}
 C {devices/lab_pin.sym} 1220 400 0 0 {name=l71 lab=vss}
 T {mirror cascode} 1240 380 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 600 0 0 {name=MNMA L=8 W=2 nf=1 mult=1
-ad=0.58 pd=4.58 as=0.58 ps=4.58
+C {sky130_fd_pr/nfet_01v8.sym} 1200 600 0 0 {name=MNMA L=16 W=4 nf=1 mult=1
+ad=1.16 pd=8.58 as=1.16 ps=8.58
 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 570 0 0 {name=l72 lab=na}
 C {devices/lab_pin.sym} 1220 630 0 0 {name=l73 lab=sa}
 C {devices/lab_pin.sym} 1180 600 0 0 {name=l74 lab=ma}
 C {devices/lab_pin.sym} 1220 600 0 0 {name=l75 lab=vss}
-T {mirror 94 nA, long for noise} 1240 580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 800 0 0 {name=MNMB L=8 W=2 nf=1 mult=1
-ad=0.58 pd=4.58 as=0.58 ps=4.58
+T {mirror 94 nA, 64 um2 for flicker noise} 1240 580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 800 0 0 {name=MNMB L=16 W=4 nf=1 mult=1
+ad=1.16 pd=8.58 as=1.16 ps=8.58
 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 770 0 0 {name=l76 lab=nb}
 C {devices/lab_pin.sym} 1220 830 0 0 {name=l77 lab=sb}
 C {devices/lab_pin.sym} 1180 800 0 0 {name=l78 lab=ma}
 C {devices/lab_pin.sym} 1220 800 0 0 {name=l79 lab=vss}
-T {mirror 94 nA, long for noise} 1240 780 0 0 0.2 0.2 {}
+T {mirror 94 nA, 64 um2 for flicker noise} 1240 780 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1600 0 0 0 {name=MPP1 L=20 W=60 nf=1 mult=1
 ad=17.4 pd=120.58 as=17.4 ps=120.58
 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1620 -30 0 0 {name=l80 lab=vdd}
-C {devices/lab_pin.sym} 1620 30 0 0 {name=l81 lab=pm}
+C {devices/lab_pin.sym} 1620 30 0 0 {name=l81 lab=pu}
 C {devices/lab_pin.sym} 1580 0 0 0 {name=l82 lab=gate}
 C {devices/lab_pin.sym} 1620 0 0 0 {name=l83 lab=vdd}
-T {pass upper half, 40 um stack for flicker noise} 1640 -20 0 0 0.2 0.2 {}
+T {pass top quarter, 80 um stack for flicker noise} 1640 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1600 200 0 0 {name=MPP2 L=20 W=60 nf=1 mult=1
 ad=17.4 pd=120.58 as=17.4 ps=120.58
 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1620 170 0 0 {name=l84 lab=pm}
-C {devices/lab_pin.sym} 1620 230 0 0 {name=l85 lab=pd}
+C {devices/lab_pin.sym} 1620 170 0 0 {name=l84 lab=pu}
+C {devices/lab_pin.sym} 1620 230 0 0 {name=l85 lab=pm}
 C {devices/lab_pin.sym} 1580 200 0 0 {name=l86 lab=gate}
 C {devices/lab_pin.sym} 1620 200 0 0 {name=l87 lab=vdd}
-T {pass lower half} 1640 180 0 0 0.2 0.2 {}
+T {pass second quarter} 1640 180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1600 400 0 0 {name=MPPC L=1 W=20 nf=1 mult=1
 ad=5.8 pd=40.58 as=5.8 ps=40.58
 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -184,18 +184,18 @@ C {sky130_fd_pr/pfet_01v8.sym} 2000 0 0 0 {name=MPQ1 L=20 W=60 nf=1 mult=1
 ad=17.4 pd=120.58 as=17.4 ps=120.58
 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2020 -30 0 0 {name=l92 lab=vdd}
-C {devices/lab_pin.sym} 2020 30 0 0 {name=l93 lab=qm}
+C {devices/lab_pin.sym} 2020 30 0 0 {name=l93 lab=qu}
 C {devices/lab_pin.sym} 1980 0 0 0 {name=l94 lab=gate}
 C {devices/lab_pin.sym} 2020 0 0 0 {name=l95 lab=vdd}
-T {copy upper half, equal to pass} 2040 -20 0 0 0.2 0.2 {}
+T {copy top quarter, equal to pass} 2040 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2000 200 0 0 {name=MPQ2 L=20 W=60 nf=1 mult=1
 ad=17.4 pd=120.58 as=17.4 ps=120.58
 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2020 170 0 0 {name=l96 lab=qm}
-C {devices/lab_pin.sym} 2020 230 0 0 {name=l97 lab=qd}
+C {devices/lab_pin.sym} 2020 170 0 0 {name=l96 lab=qu}
+C {devices/lab_pin.sym} 2020 230 0 0 {name=l97 lab=qm}
 C {devices/lab_pin.sym} 1980 200 0 0 {name=l98 lab=gate}
 C {devices/lab_pin.sym} 2020 200 0 0 {name=l99 lab=vdd}
-T {copy lower half} 2040 180 0 0 0.2 0.2 {}
+T {copy second quarter} 2040 180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2000 400 0 0 {name=MPQC L=1 W=20 nf=1 mult=1
 ad=5.8 pd=40.58 as=5.8 ps=40.58
 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -251,3 +251,35 @@ C {devices/lab_pin.sym} 3420 630 0 0 {name=l126 lab=vcn}
 C {devices/lab_pin.sym} 3380 600 0 0 {name=l127 lab=vbp}
 C {devices/lab_pin.sym} 3420 600 0 0 {name=l128 lab=vdd}
 T {vcn source lower half} 3440 580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 -400 0 0 {name=MPP3 L=20 W=60 nf=1 mult=1
+ad=17.4 pd=120.58 as=17.4 ps=120.58
+nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1620 -430 0 0 {name=lmpp3s lab=pm}
+C {devices/lab_pin.sym} 1620 -370 0 0 {name=lmpp3d lab=pl}
+C {devices/lab_pin.sym} 1580 -400 0 0 {name=lmpp3g lab=gate}
+C {devices/lab_pin.sym} 1620 -400 0 0 {name=lmpp3b lab=vdd}
+T {pass third quarter} 1640 -420 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 -200 0 0 {name=MPP4 L=20 W=60 nf=1 mult=1
+ad=17.4 pd=120.58 as=17.4 ps=120.58
+nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1620 -230 0 0 {name=lmpp4s lab=pl}
+C {devices/lab_pin.sym} 1620 -170 0 0 {name=lmpp4d lab=pd}
+C {devices/lab_pin.sym} 1580 -200 0 0 {name=lmpp4g lab=gate}
+C {devices/lab_pin.sym} 1620 -200 0 0 {name=lmpp4b lab=vdd}
+T {pass bottom quarter} 1640 -220 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2000 -400 0 0 {name=MPQ3 L=20 W=60 nf=1 mult=1
+ad=17.4 pd=120.58 as=17.4 ps=120.58
+nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2020 -430 0 0 {name=lmpq3s lab=qm}
+C {devices/lab_pin.sym} 2020 -370 0 0 {name=lmpq3d lab=ql}
+C {devices/lab_pin.sym} 1980 -400 0 0 {name=lmpq3g lab=gate}
+C {devices/lab_pin.sym} 2020 -400 0 0 {name=lmpq3b lab=vdd}
+T {copy third quarter} 2040 -420 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2000 -200 0 0 {name=MPQ4 L=20 W=60 nf=1 mult=1
+ad=17.4 pd=120.58 as=17.4 ps=120.58
+nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2020 -230 0 0 {name=lmpq4s lab=ql}
+C {devices/lab_pin.sym} 2020 -170 0 0 {name=lmpq4d lab=qd}
+C {devices/lab_pin.sym} 1980 -200 0 0 {name=lmpq4g lab=gate}
+C {devices/lab_pin.sym} 2020 -200 0 0 {name=lmpq4b lab=vdd}
+T {copy bottom quarter} 2040 -220 0 0 0.2 0.2 {}
