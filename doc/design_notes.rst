@@ -124,6 +124,16 @@ Offset DAC off by 2.3 steps at code 0
    Channel-length modulation of the feed group moved the zero. The sink is now a stacked,
    cascoded diode.
 
+Offset DAC zero moving with supply and temperature
+   The sink cascode took its gate from a stacked diode. At ss, 1.7 V, 0 C it had 33 mV
+   across it against a saturation voltage of 50 mV, and the feed group had 0.165 V across
+   it against 0.85 V for the bits, so the code-0 zero moved 0.45 trim steps from 0 C to
+   70 C at ss_cold and 0.91 steps at fs, 1.7 V, 0 C with low resistors. The sink is now a
+   wide-swing cascoded mirror. A replica cascode on two degeneration units sets the cascode
+   gate and holds both mirror drains near 0.5 V, and the feed group drives the mirror gate
+   within 0.2 V of the bits' drain voltage. The zero now moves at most 0.092 steps at every
+   corner and at those crossings (offset_zero bench, schematic).
+
 Offset DAC noise
    The undegenerated nfet sink gave 4.9 uV. 6.8 Mohm of degeneration brings it to 2.0 uV.
 
@@ -141,6 +151,15 @@ Measurements
 Noise analysis with no AC input
    Without `ac 1` on the input source ngspice aborts .noise with only a warning. The bench
    sets it and fails on any aborted analysis.
+
+Longer converter stacks raised the noise figure
+   Four 20 um devices in each pass and copy stack cut the noise below 100 kHz from
+   35.5 uV to 26.8 uV at 1.15 V and ss_cold, yet the figure rose to 78 uV. The extra gate
+   capacitance lowered the converter's loop bandwidth, and the measurement divided
+   integrator 1's own output noise by the converter's roll-off above it. The figure also
+   grew with the analysis's upper frequency. The measurement now refers the output noise
+   through an ideal integrator with the converter's low-frequency transconductance, because
+   the decimator weights the charge on C1, and the figure is 27.2 uV at ss_cold.
 
 Noise referred through the electrode
    Referring the circuit noise to the electrode source divides it by the electrode's

@@ -12,6 +12,7 @@ PH_4 = MIDDLE + 3 * NERNST_V_PER_K * KELVIN_25C
 PH_10 = MIDDLE - 3 * NERNST_V_PER_K * KELVIN_25C
 PROBE = 32
 CODES = range(-64, 64)
+HOLD_LIMIT = 0.05
 
 
 class TrimError(Exception):
@@ -40,6 +41,18 @@ def line(high, low, v_high=PH_4, v_low=PH_10):
     """Slope and intercept of the estimate through its values at two inputs."""
     slope = (high - low) / (v_high - v_low)
     return slope, low - slope * v_low
+
+
+def gain_error_pct(estimates):
+    """Signed gain error in percent, from the estimates at the pH 4 and pH 10 inputs."""
+    try:
+        high, low = estimates[PH_4], estimates[PH_10]
+    except KeyError as error:
+        raise TrimError(f"no estimate at {error.args[0]:.5f} V for the gain error") from error
+    if not (math.isfinite(high) and math.isfinite(low)):
+        raise TrimError("an estimate for the gain error is not a number")
+    slope, _ = line(high, low)
+    return (slope - 1.0) * 100
 
 
 def quadratic(points):
@@ -90,17 +103,15 @@ def plan(estimates):
 
 
 def deck(bench, body):
-    """Converters, DAC and offset DAC, with sum held at vcm by a bench source."""
+    """Converters, DAC and offset DAC summing into the first integrator, held in a DC loop."""
     return f"""offset trim at DC
 {bench.includes()}
 * The steps sought are some 1e-4 of the currents, far below the default tolerance.
 .options reltol=1e-6 abstol=1e-15
 
-* Supply and bias, with stand-ins for the integrators' bias loads
+* Supply and bias
 vdd vdd 0 {{vdd}}
 xbias vdd 0 ib_sig ib_ref ib_int1 ib_int2 ib_vcm bias
-xload_int1 ib_int1 ib_int1 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xload_int2 ib_int2 ib_int2 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Electrode and bench reference
 vel electrode 0 dc {MIDDLE}
@@ -122,9 +133,16 @@ bd_b d_b 0 v = {{vdd}} - v(d)
 vrst rst 0 dc 0
 vrst_b rst_b 0 dc {{vdd}}
 
-* The first integrator holds sum at vcm, here a bench virtual ground with a meter
-esum sum_hold 0 vcm 0 1
-vmeter_sum sum sum_hold dc 0
+* First integrator, its loop closed by an inductor that is a short at DC
+* The meter in series carries the net current into sum, which C1 would integrate.
+xintegrator1 vdd 0 ib_int1 vcm sum x1 rst rst_b integrator1
+vmeter_sum sum hold dc 0
+lhold hold x1 1
+
+* Second integrator as the load of x1, held in reset so that it has an operating point
+xintegrator2 vdd 0 ib_int2 vcm x1 x2 vdd 0 integrator2
+
+* Common mode and dump node
 xvcm vdd 0 ib_vcm vcm dump vcm
 
 .control
@@ -154,7 +172,8 @@ def setting_lines(bench, name, gain, offset, inputs):
         "let signal = i(vmeter_sig)",
         "let reference = i(vmeter_ref)",
         "let offset = i(vmeter_offset)",
-        f"wrdata {name}.txt net input signal reference offset",
+        "let hold = v(sum) - v(vcm)",
+        f"wrdata {name}.txt net input signal reference offset hold",
         "destroy all",
     ])
 
@@ -162,9 +181,12 @@ def setting_lines(bench, name, gain, offset, inputs):
 def read_setting(path, vdd, inputs):
     """Estimates at each input, and the currents at the first, from one setting's table."""
     columns = spice_run.read_columns(path)
-    for name in ("net", "input", "signal", "reference", "offset"):
+    for name in ("net", "input", "signal", "reference", "offset", "hold"):
         if name not in columns:
             raise TrimError(f"{path}: no {name} column")
+    worst_hold = max(abs(value) for value in columns["hold"])
+    if worst_hold > HOLD_LIMIT:
+        raise TrimError(f"{path}: the first integrator holds sum {worst_hold * 1e3:.1f} mV from vcm")
     decision = columns[next(iter(columns))]
     if len(decision) != 2 * len(inputs):
         raise TrimError(f"{path}: {len(decision)} rows where {2 * len(inputs)} were swept")
@@ -213,7 +235,7 @@ def main():
                      for name, gain, offset, inputs in settings for v_in in inputs}
         gain, offset, predicted, step = plan(estimates)
         untrimmed = found["untrimmed"]
-        slope, _ = line(untrimmed[PH_4], untrimmed[PH_10])
+        gain_error = gain_error_pct(untrimmed)
         print(f"offset_trim: gain code {gain}, offset code {offset}, step {step * 1e3:.4f} mV, "
               f"predicted error before the offset trim {predicted * 1e3:+.4f} mV", flush=True)
 
@@ -226,7 +248,8 @@ def main():
         print(f"offset_code = {offset}")
         print(f"offset_step_mv = {step * 1e3:.5g}")
         print(f"untrimmed_offset_mv = {(untrimmed[MIDDLE] - MIDDLE) * 1e3:.5g}")
-        print(f"untrimmed_gain_error_pct = {(slope - 1.0) * 100:.5g}")
+        print(f"untrimmed_gain_error_pct = {gain_error:.5g}")
+        print(f"gain_error_pct = {abs(gain_error):.5g}")
         print(f"residual_mv = {abs(final['trimmed'][MIDDLE] - MIDDLE) * 1e3:.5g}")
     except (TrimError, spice_run.SpiceError) as error:
         print(f"offset_trim: {error}", file=sys.stderr)

@@ -67,6 +67,20 @@ def test_plan_trims_both_signs(gain_error, offset):
     assert abs(slope - 1) < SEGMENT
 
 
+@pytest.mark.parametrize("gain_error", [0.015, -0.015, 0.0004])
+def test_gain_error_before_trim(gain_error):
+    estimate = model(gain_error, 2e-3)
+    untrimmed = {v_in: estimate(v_in, 0, 0) for v_in in (PH_10, MIDDLE, PH_4)}
+    assert offset_trim.gain_error_pct(untrimmed) == pytest.approx(gain_error * 100, rel=1e-6)
+
+
+def test_gain_error_needs_both_inputs():
+    with pytest.raises(offset_trim.TrimError):
+        offset_trim.gain_error_pct({PH_10: 0.72, MIDDLE: 0.9})
+    with pytest.raises(offset_trim.TrimError):
+        offset_trim.gain_error_pct({PH_10: 0.72, PH_4: float("nan")})
+
+
 def test_plan_needs_every_point():
     found = characterization(model(0.0, 0.0))
     del found[0, PROBE, PH_10]
@@ -85,31 +99,41 @@ def test_select_lines():
     assert spice_run.trim_levels(63)[:7] == [1] * 6 + [0]
 
 
-def write_setting(path, rows):
-    text = "v-sweep net input signal reference offset\n"
+def write_setting(path, rows, names="v-sweep net input signal reference offset hold"):
+    text = names + "\n"
     path.write_text(text + "\n".join(" ".join(str(value) for value in row) for row in rows) + "\n")
 
 
 def test_read_setting(tmp_path):
     path = tmp_path / "setting.txt"
-    write_setting(path, [(0, 0.9e-6, MIDDLE, 1.5e-6, 2e-6, 0), (1.8, -1.0e-6, MIDDLE, 1.5e-6, 2e-6, 0)])
+    write_setting(path, [(0, 0.9e-6, MIDDLE, 1.5e-6, 2e-6, 0, 0.002), (1.8, -1.0e-6, MIDDLE, 1.5e-6, 2e-6, 0, 0.002)])
     estimates, signal, reference, _ = offset_trim.read_setting(path, 1.8, (MIDDLE,))
     assert estimates[MIDDLE] == pytest.approx(0.9)
     assert signal == 1.5e-6 and reference == 2e-6
 
 
 @pytest.mark.parametrize("rows, error", [
-    ([(0, 0.9e-6, MIDDLE, 1.5e-6, 2e-6, 0)], offset_trim.TrimError),
-    ([(0, 0.9e-6, MIDDLE, 1.5e-6, 2e-6, 0), (1.8, "x", MIDDLE, 1.5e-6, 2e-6, 0)], spice_run.SpiceError),
-    ([(0, 0.9e-6, MIDDLE, 1.5e-6, 2e-6, 0), (1.8, "nan", MIDDLE, 1.5e-6, 2e-6, 0)], spice_run.SpiceError),
-    ([(0, 0.9e-6, MIDDLE, 1.5e-6, 2e-6, 0), (1.8, -1e-6, MIDDLE, 1.5e-6, 2e-6)], spice_run.SpiceError),
-    ([(0, 0.9e-6, PH_4, 1.5e-6, 2e-6, 0), (1.8, -1e-6, PH_4, 1.5e-6, 2e-6, 0)], offset_trim.TrimError),
-    ([(0, 0.9e-6, MIDDLE, 1.5e-6, 0.2e-6, 0), (1.8, -1e-6, MIDDLE, 1.5e-6, 0.2e-6, 0)], offset_trim.TrimError),
+    ([(0, 0.9e-6, MIDDLE, 1.5e-6, 2e-6, 0, 0)], offset_trim.TrimError),
+    ([(0, 0.9e-6, MIDDLE, 1.5e-6, 2e-6, 0, 0), (1.8, "x", MIDDLE, 1.5e-6, 2e-6, 0, 0)], spice_run.SpiceError),
+    ([(0, 0.9e-6, MIDDLE, 1.5e-6, 2e-6, 0, 0), (1.8, "nan", MIDDLE, 1.5e-6, 2e-6, 0, 0)], spice_run.SpiceError),
+    ([(0, 0.9e-6, MIDDLE, 1.5e-6, 2e-6, 0, 0), (1.8, -1e-6, MIDDLE, 1.5e-6, 2e-6, 0)], spice_run.SpiceError),
+    ([(0, 0.9e-6, PH_4, 1.5e-6, 2e-6, 0, 0), (1.8, -1e-6, PH_4, 1.5e-6, 2e-6, 0, 0)], offset_trim.TrimError),
+    ([(0, 0.9e-6, MIDDLE, 1.5e-6, 0.2e-6, 0, 0), (1.8, -1e-6, MIDDLE, 1.5e-6, 0.2e-6, 0, 0)], offset_trim.TrimError),
+    ([(0, 0.9e-6, MIDDLE, 1.5e-6, 2e-6, 0, 0), (1.8, -1e-6, MIDDLE, 1.5e-6, 2e-6, 0, 0.2)], offset_trim.TrimError),
+    ([(0, 0.9e-6, MIDDLE, 1.5e-6, 2e-6, 0, -0.2), (1.8, -1e-6, MIDDLE, 1.5e-6, 2e-6, 0, 0)], offset_trim.TrimError),
 ])
 def test_read_setting_rejects_garbled(tmp_path, rows, error):
     path = tmp_path / "setting.txt"
     write_setting(path, rows)
     with pytest.raises(error):
+        offset_trim.read_setting(path, 1.8, (MIDDLE,))
+
+
+def test_read_setting_needs_the_hold_column(tmp_path):
+    path = tmp_path / "setting.txt"
+    write_setting(path, [(0, 0.9e-6, MIDDLE, 1.5e-6, 2e-6, 0), (1.8, -1.0e-6, MIDDLE, 1.5e-6, 2e-6, 0)],
+                  names="v-sweep net input signal reference offset")
+    with pytest.raises(offset_trim.TrimError, match="no hold column"):
         offset_trim.read_setting(path, 1.8, (MIDDLE,))
 
 

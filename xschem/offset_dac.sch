@@ -73,45 +73,67 @@ C {devices/lab_pin.sym} 1540 200 0 0 {name=l31 sig_type=std_logic lab=iunit}
 C {devices/lab_pin.sym} 1580 200 0 0 {name=l32 sig_type=std_logic lab=vdd}
 T {bit 6, 64 parallel units, W/L 2/8 for matching at 0.58 nA} 1590 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1820 200 0 0 {name=MK L=8 W=2 nf=1 mult=64 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1840 170 0 0 {name=l33 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 1840 230 0 0 {name=l34 sig_type=std_logic lab=k}
-C {devices/lab_pin.sym} 1800 200 0 0 {name=l35 sig_type=std_logic lab=iunit}
-C {devices/lab_pin.sym} 1840 200 0 0 {name=l36 sig_type=std_logic lab=vdd}
-T {64 units feed the fixed sink} 1850 240 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1840 170 0 0 {name=l171 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1840 230 0 0 {name=l172 sig_type=std_logic lab=k}
+C {devices/lab_pin.sym} 1800 200 0 0 {name=l173 sig_type=std_logic lab=iunit}
+C {devices/lab_pin.sym} 1840 200 0 0 {name=l174 sig_type=std_logic lab=vdd}
+T {64 units, the 64 steps that the sink takes from sum, drain at k within 0.2 V of the bits} 1850 240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2080 200 0 0 {name=MKB L=8 W=2 nf=1 mult=64 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2100 170 0 0 {name=l175 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 2100 230 0 0 {name=l176 sig_type=std_logic lab=kc}
+C {devices/lab_pin.sym} 2060 200 0 0 {name=l177 sig_type=std_logic lab=iunit}
+C {devices/lab_pin.sym} 2100 200 0 0 {name=l178 sig_type=std_logic lab=vdd}
+T {64 units, the mirror's 37 nA, so that MKCB runs at the cascodes' density} 2110 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 400 0 0 {name=MKC L=20 W=2 nf=1 mult=4 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 370 0 0 {name=l37 sig_type=std_logic lab=k}
-C {devices/lab_pin.sym} 20 430 0 0 {name=l38 sig_type=std_logic lab=kl}
-C {devices/lab_pin.sym} -20 400 0 0 {name=l39 sig_type=std_logic lab=k}
-C {devices/lab_pin.sym} 20 400 0 0 {name=l40 sig_type=std_logic lab=vss}
-T {stacked diodes lift k near vcm, so the feed sees the drain voltage of the bits} 30 440 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 20 370 0 0 {name=l179 sig_type=std_logic lab=k}
+C {devices/lab_pin.sym} 20 430 0 0 {name=l180 sig_type=std_logic lab=kd}
+C {devices/lab_pin.sym} -20 400 0 0 {name=l181 sig_type=std_logic lab=kc}
+C {devices/lab_pin.sym} 20 400 0 0 {name=l182 sig_type=std_logic lab=vss}
+T {input cascode, same size as MKOC so kd sits at ko} 30 440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 260 400 0 0 {name=MKD L=20 W=2 nf=1 mult=4 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 280 370 0 0 {name=l41 sig_type=std_logic lab=kl}
-C {devices/lab_pin.sym} 280 430 0 0 {name=l42 sig_type=std_logic lab=ks}
-C {devices/lab_pin.sym} 240 400 0 0 {name=l43 sig_type=std_logic lab=kl}
-C {devices/lab_pin.sym} 280 400 0 0 {name=l44 sig_type=std_logic lab=vss}
-T {sink mirror, 37 nA, long for matching and noise} 290 440 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 280 370 0 0 {name=l183 sig_type=std_logic lab=kd}
+C {devices/lab_pin.sym} 280 430 0 0 {name=l184 sig_type=std_logic lab=ks}
+C {devices/lab_pin.sym} 240 400 0 0 {name=l185 sig_type=std_logic lab=k}
+C {devices/lab_pin.sym} 280 400 0 0 {name=l186 sig_type=std_logic lab=vss}
+T {sink mirror input, 37 nA, long for matching and noise} 290 440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 520 400 0 0 {name=RKD L=6800 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 520 370 0 0 {name=l45 sig_type=std_logic lab=ks}
-C {devices/lab_pin.sym} 520 430 0 0 {name=l46 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 500 400 0 0 {name=l47 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 520 370 0 0 {name=l187 sig_type=std_logic lab=ks}
+C {devices/lab_pin.sym} 520 430 0 0 {name=l188 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 500 400 0 0 {name=l189 sig_type=std_logic lab=vss}
 T {6.8 Mohm, 0.25 V degeneration, else the nfet flicker noise of the sink dominates} 550 440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 780 400 0 0 {name=MKO L=20 W=2 nf=1 mult=4 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 800 370 0 0 {name=l48 sig_type=std_logic lab=ko}
-C {devices/lab_pin.sym} 800 430 0 0 {name=l49 sig_type=std_logic lab=kos}
-C {devices/lab_pin.sym} 760 400 0 0 {name=l50 sig_type=std_logic lab=kl}
-C {devices/lab_pin.sym} 800 400 0 0 {name=l51 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 800 370 0 0 {name=l190 sig_type=std_logic lab=ko}
+C {devices/lab_pin.sym} 800 430 0 0 {name=l191 sig_type=std_logic lab=kos}
+C {devices/lab_pin.sym} 760 400 0 0 {name=l192 sig_type=std_logic lab=k}
+C {devices/lab_pin.sym} 800 400 0 0 {name=l193 sig_type=std_logic lab=vss}
 T {sinks 64 steps from sum at every code} 810 440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1040 400 0 0 {name=RKO L=6800 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1040 370 0 0 {name=l52 sig_type=std_logic lab=kos}
-C {devices/lab_pin.sym} 1040 430 0 0 {name=l53 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1020 400 0 0 {name=l54 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1040 370 0 0 {name=l194 sig_type=std_logic lab=kos}
+C {devices/lab_pin.sym} 1040 430 0 0 {name=l195 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1020 400 0 0 {name=l196 sig_type=std_logic lab=vss}
 T {same degeneration as RKD} 1070 440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1300 400 0 0 {name=MKOC L=20 W=2 nf=1 mult=4 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1320 370 0 0 {name=l55 sig_type=std_logic lab=sum}
-C {devices/lab_pin.sym} 1320 430 0 0 {name=l56 sig_type=std_logic lab=ko}
-C {devices/lab_pin.sym} 1280 400 0 0 {name=l57 sig_type=std_logic lab=k}
-C {devices/lab_pin.sym} 1320 400 0 0 {name=l58 sig_type=std_logic lab=vss}
-T {cascode, holds ko at kl} 1330 440 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1320 370 0 0 {name=l197 sig_type=std_logic lab=sum}
+C {devices/lab_pin.sym} 1320 430 0 0 {name=l198 sig_type=std_logic lab=ko}
+C {devices/lab_pin.sym} 1280 400 0 0 {name=l199 sig_type=std_logic lab=kc}
+C {devices/lab_pin.sym} 1320 400 0 0 {name=l200 sig_type=std_logic lab=vss}
+T {output cascode, long like MKC, weak inversion so 50 mV saturates it} 1330 440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1560 400 0 0 {name=MKCB L=20 W=2 nf=1 mult=4 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1580 370 0 0 {name=l201 sig_type=std_logic lab=kc}
+C {devices/lab_pin.sym} 1580 430 0 0 {name=l202 sig_type=std_logic lab=kb}
+C {devices/lab_pin.sym} 1540 400 0 0 {name=l203 sig_type=std_logic lab=kc}
+C {devices/lab_pin.sym} 1580 400 0 0 {name=l204 sig_type=std_logic lab=vss}
+T {replica of MKC and MKOC, sets kc one Vgs above kb} 1590 440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1820 400 0 0 {name=RKB0 L=6800 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1820 370 0 0 {name=l205 sig_type=std_logic lab=kbm}
+C {devices/lab_pin.sym} 1820 430 0 0 {name=l206 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1800 400 0 0 {name=l207 sig_type=std_logic lab=vss}
+T {two RKD units, 0.5 V at 37 nA, hold kd and ko 0.25 V above the degeneration} 1850 440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 2080 400 0 0 {name=RKB1 L=6800 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 2080 370 0 0 {name=l208 sig_type=std_logic lab=kb}
+C {devices/lab_pin.sym} 2080 430 0 0 {name=l209 sig_type=std_logic lab=kbm}
+C {devices/lab_pin.sym} 2060 400 0 0 {name=l210 sig_type=std_logic lab=vss}
+T {second unit of the cascode bias resistor} 2110 440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 600 0 0 {name=MSN0 L=0.5 W=0.5 nf=1 mult=1 ad=0.145 pd=1.58 as=0.145 ps=1.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 570 0 0 {name=l59 sig_type=std_logic lab=sum}
 C {devices/lab_pin.sym} 20 630 0 0 {name=l60 sig_type=std_logic lab=b0}
