@@ -1,102 +1,60 @@
 Bias start-up after a supply ramp
+.include held_modulator.inc
 
-* Healthy reference at a steady supply
-vsa sa 0 {vdd}
-xba sa 0 sa_sig sa_ref sa_int1 sa_int2 sa_vcm bias
-vma sa_ref sa_load 0
-xla1 sa_sig sa_sig 0 0 sky130_fd_pr__nfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2
-xla2 sa_load sa_load 0 0 sky130_fd_pr__nfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2
-xla3 sa_int1 sa_int1 0 0 sky130_fd_pr__nfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2
-xla4 sa_int2 sa_int2 0 0 sky130_fd_pr__nfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2
-xla5 sa_vcm sa_vcm 0 0 sky130_fd_pr__nfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2
+* Electrode and bench reference, present before the supply
+velectrode electrode 0 dc 0.9
+vreference reference 0 dc 1.2
 
-* Fast ramp, 10 us from zero
-vsf sf 0 pwl(0 0 10u {vdd})
-xbf sf 0 sf_sig sf_ref sf_int1 sf_int2 sf_vcm bias
-vmf sf_ref sf_load 0
-xlf1 sf_sig sf_sig 0 0 sky130_fd_pr__nfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2
-xlf2 sf_load sf_load 0 0 sky130_fd_pr__nfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2
-xlf3 sf_int1 sf_int1 0 0 sky130_fd_pr__nfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2
-xlf4 sf_int2 sf_int2 0 0 sky130_fd_pr__nfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2
-xlf5 sf_vcm sf_vcm 0 0 sky130_fd_pr__nfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2
+* Fast ramp, 10 us from zero, with the whole modulator in reset as at power-up
+* Each supply has a DC value as well as its ramp, so that an operating point gives that copy's
+* steady bias current and the transient starts from zero.
+vsupply_fast supply_fast 0 dc {vdd} pwl(0 0 10u {vdd})
+relectrode_fast electrode in_fast 10meg
+celectrode_fast in_fast 0 20p
+rreference_fast reference ref_fast 100
+xmodulator_fast supply_fast 0 in_fast ref_fast sig_out_fast sig_out_fast ref_out_fast ref_out_fast
++ sum_fast sum_fast sum_fast dump_fast dump_fast bias_fast ref_bias_fast 0 supply_fast supply_fast 0
++ supply_fast 0 supply_fast 0 0 0 0 0 0 0 0 supply_fast supply_fast supply_fast supply_fast
++ supply_fast supply_fast supply_fast 0 0 0 0 0 0 0 0 supply_fast 0 0 0 0 0 0 0 supply_fast
++ supply_fast supply_fast supply_fast supply_fast supply_fast supply_fast supply_fast 0 supply_fast
++ supply_fast supply_fast supply_fast supply_fast supply_fast supply_fast 0 0 0 0 0 0 0 supply_fast
++ supply_fast supply_fast supply_fast supply_fast supply_fast supply_fast held_modulator
+vmeter_fast bias_fast ref_bias_fast 0
 
-* Slow ramp, 1 ms from zero
-vss ss 0 pwl(0 0 1m {vdd})
-xbs ss 0 ss_sig ss_ref ss_int1 ss_int2 ss_vcm bias
-vms ss_ref ss_load 0
-xls1 ss_sig ss_sig 0 0 sky130_fd_pr__nfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2
-xls2 ss_load ss_load 0 0 sky130_fd_pr__nfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2
-xls3 ss_int1 ss_int1 0 0 sky130_fd_pr__nfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2
-xls4 ss_int2 ss_int2 0 0 sky130_fd_pr__nfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2
-xls5 ss_vcm ss_vcm 0 0 sky130_fd_pr__nfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2
-
-.save v(sa) v(sf) v(ss) i(vmf) i(vms) i(vma)
+* Slow ramp, 1 ms from zero, with the whole modulator in reset as at power-up
+vsupply_slow supply_slow 0 dc {vdd} pwl(0 0 1m {vdd})
+relectrode_slow electrode in_slow 10meg
+celectrode_slow in_slow 0 20p
+rreference_slow reference ref_slow 100
+xmodulator_slow supply_slow 0 in_slow ref_slow sig_out_slow sig_out_slow ref_out_slow ref_out_slow
++ sum_slow sum_slow sum_slow dump_slow dump_slow bias_slow ref_bias_slow 0 supply_slow supply_slow 0
++ supply_slow 0 supply_slow 0 0 0 0 0 0 0 0 supply_slow supply_slow supply_slow supply_slow
++ supply_slow supply_slow supply_slow 0 0 0 0 0 0 0 0 supply_slow 0 0 0 0 0 0 0 supply_slow
++ supply_slow supply_slow supply_slow supply_slow supply_slow supply_slow supply_slow 0 supply_slow
++ supply_slow supply_slow supply_slow supply_slow supply_slow supply_slow 0 0 0 0 0 0 0 supply_slow
++ supply_slow supply_slow supply_slow supply_slow supply_slow supply_slow held_modulator
+vmeter_slow bias_slow ref_bias_slow 0
 
 .control
-set num_threads=1
+save v(supply_fast) v(supply_slow) i(vmeter_fast) i(vmeter_slow)
 
-* Take the healthy current at this corner and check it against the 0.5 uA design value
+* Take each copy's steady bias current from the operating point at the full supply
 op
-let healthy_op = i(vma)
-let supply_op = v(sa)
-set healthy = $&healthy_op
-set supply = $&supply_op
-let healthy_ua = healthy_op * 1e6
-echo "healthy_ua = $&healthy_ua"
+set startup_steady = $curplot
 
 * Run both ramps in one transient
 tran 0.2u 1.05m 0 0.5u
-
-* Observe 150 us, longer than the 100 us limit, so a bias that never settles fails the row.
-* A ramp whose 90 % point is not found also reports the whole window.
-let window = 150e-6
-let healthy = $healthy
-let threshold = 0.9 * $supply
-let healthy_bad = abs(healthy / 0.5e-6 - 1) gt 0.3
-let last = length(time) - 1
-let worst = 0
-
-* Time the fast ramp
-let t90 = -1
-meas tran t90 when v(sf)=$&threshold rise=1
-let current = i(vmf)
-let inside = (time ge t90) * (time le (t90 + window))
-let bad = (abs(current / healthy - 1) gt 0.02) * inside
-let settle = vecmax(bad * time) - t90
-if settle lt 0
-  let settle = 0
-end
-if (vecmax(bad * time) ge (t90 + window - 1e-6)) or (healthy_bad eq 1) or (t90 lt 0)
-  let settle = window
-end
-let settle_us_fast = settle * 1e6
-let final_ua_fast = current[last] * 1e6
-echo "settle_us_fast = $&settle_us_fast"
-echo "final_ua_fast = $&final_ua_fast"
-let worst = settle
-
-* Time the slow ramp
-let t90 = -1
-meas tran t90 when v(ss)=$&threshold rise=1
-let current = i(vms)
-let inside = (time ge t90) * (time le (t90 + window))
-let bad = (abs(current / healthy - 1) gt 0.02) * inside
-let settle = vecmax(bad * time) - t90
-if settle lt 0
-  let settle = 0
-end
-if (vecmax(bad * time) ge (t90 + window - 1e-6)) or (healthy_bad eq 1) or (t90 lt 0)
-  let settle = window
-end
-let settle_us_slow = settle * 1e6
-let final_ua_slow = current[last] * 1e6
-echo "settle_us_slow = $&settle_us_slow"
-echo "final_ua_slow = $&final_ua_slow"
-if settle gt worst
-  let worst = settle
+foreach ramp fast slow
+  let settle_supply_$ramp = v(supply_$ramp)
+  let settle_current_$ramp = i(vmeter_$ramp)
+  let settle_final_$ramp = {$startup_steady}.vmeter_{$ramp}#branch
 end
 
-let settle_us = worst * 1e6
-echo "settle_us = $&settle_us"
+* Observe 150 us, longer than the 100 us limit, so that a bias that never settles fails the row
+set settle_window = 150e-6
+set settle_band = 0.02
+set settle_nominal = 0.5e-6
+set settle_names = ( fast slow )
 .endc
+.include measure/settling.inc
 .end

@@ -1,4 +1,111 @@
 ph_adc trim range and steps
-.include trim_range/gain.inc
-.include trim_range/offset.inc
+.include held_modulator.inc
+.include tap_decode.inc
+.include trim_range/trim_decode.inc
+.include trim_range/index.inc
+
+* Supply, inputs at both ends of the span and bench reference
+vsupply supply 0 {vdd}
+vlow low_source 0 dc 0.65
+vhigh high_source 0 dc 1.15
+vreference reference 0 dc 1.2
+
+* Gain code from the index for both converters, offset code from the index for the high one
+xdecode_gain supply 0 index sel_lo_0 sel_lo_1 sel_lo_2 sel_lo_3 sel_lo_4 sel_lo_5 sel_lo_6 sel_lo_7
++ sel_lo_b_0 sel_lo_b_1 sel_lo_b_2 sel_lo_b_3 sel_lo_b_4 sel_lo_b_5 sel_lo_b_6 sel_lo_b_7 sel_hi_0
++ sel_hi_1 sel_hi_2 sel_hi_3 sel_hi_4 sel_hi_5 sel_hi_6 sel_hi_7 sel_hi_8 sel_hi_9 sel_hi_10
++ sel_hi_11 sel_hi_12 sel_hi_13 sel_hi_14 sel_hi_15 sel_hi_b_0 sel_hi_b_1 sel_hi_b_2 sel_hi_b_3
++ sel_hi_b_4 sel_hi_b_5 sel_hi_b_6 sel_hi_b_7 sel_hi_b_8 sel_hi_b_9 sel_hi_b_10 sel_hi_b_11
++ sel_hi_b_12 sel_hi_b_13 sel_hi_b_14 sel_hi_b_15 tap_decode
+xdecode_offset supply 0 index offset_trim_0 offset_trim_1 offset_trim_2 offset_trim_3 offset_trim_4
++ offset_trim_5 offset_trim_6 offset_trim_b_0 offset_trim_b_1 offset_trim_b_2 offset_trim_b_3
++ offset_trim_b_4 offset_trim_b_5 offset_trim_b_6 trim_decode
+
+* Converter at 0.65 V, offset code 0 and decision 0
+relectrode_low low_source in_low 10meg
+celectrode_low in_low 0 20p
+rreference_low reference ref_low 100
+xmodulator_low supply 0 in_low ref_low sig_out_low dac_sig_low ref_out_low dac_iref_low sum_low
++ sum_low sum_low dump_low dump_low bias_low bias_low 0 supply 0 supply supply 0 sel_lo_0 sel_lo_1
++ sel_lo_2 sel_lo_3 sel_lo_4 sel_lo_5 sel_lo_6 sel_lo_7 sel_lo_b_0 sel_lo_b_1 sel_lo_b_2 sel_lo_b_3
++ sel_lo_b_4 sel_lo_b_5 sel_lo_b_6 sel_lo_b_7 sel_hi_0 sel_hi_1 sel_hi_2 sel_hi_3 sel_hi_4 sel_hi_5
++ sel_hi_6 sel_hi_7 sel_hi_8 sel_hi_9 sel_hi_10 sel_hi_11 sel_hi_12 sel_hi_13 sel_hi_14 sel_hi_15
++ sel_hi_b_0 sel_hi_b_1 sel_hi_b_2 sel_hi_b_3 sel_hi_b_4 sel_hi_b_5 sel_hi_b_6 sel_hi_b_7 sel_hi_b_8
++ sel_hi_b_9 sel_hi_b_10 sel_hi_b_11 sel_hi_b_12 sel_hi_b_13 sel_hi_b_14 sel_hi_b_15 0 0 0 0 0 0 0
++ supply supply supply supply supply supply supply held_modulator
+vmeter_sig_low sig_out_low dac_sig_low 0
+vmeter_ref_low ref_out_low dac_iref_low 0
+
+* Converter at 1.15 V, with the offset code stepped and every DAC pin on sum and dump metered
+relectrode_high high_source in_high 10meg
+celectrode_high in_high 0 20p
+rreference_high reference ref_high 100
+xmodulator_high supply 0 in_high ref_high sig_out_high dac_sig_high ref_out_high dac_iref_high
++ dac_sum_high offset_sum_high sum_high dac_dump_high dump_high bias_high bias_high d_high d_b_high
++ 0 supply supply 0 sel_lo_0 sel_lo_1 sel_lo_2 sel_lo_3 sel_lo_4 sel_lo_5 sel_lo_6 sel_lo_7
++ sel_lo_b_0 sel_lo_b_1 sel_lo_b_2 sel_lo_b_3 sel_lo_b_4 sel_lo_b_5 sel_lo_b_6 sel_lo_b_7 sel_hi_0
++ sel_hi_1 sel_hi_2 sel_hi_3 sel_hi_4 sel_hi_5 sel_hi_6 sel_hi_7 sel_hi_8 sel_hi_9 sel_hi_10
++ sel_hi_11 sel_hi_12 sel_hi_13 sel_hi_14 sel_hi_15 sel_hi_b_0 sel_hi_b_1 sel_hi_b_2 sel_hi_b_3
++ sel_hi_b_4 sel_hi_b_5 sel_hi_b_6 sel_hi_b_7 sel_hi_b_8 sel_hi_b_9 sel_hi_b_10 sel_hi_b_11
++ sel_hi_b_12 sel_hi_b_13 sel_hi_b_14 sel_hi_b_15 offset_trim_0 offset_trim_1 offset_trim_2
++ offset_trim_3 offset_trim_4 offset_trim_5 offset_trim_6 offset_trim_b_0 offset_trim_b_1
++ offset_trim_b_2 offset_trim_b_3 offset_trim_b_4 offset_trim_b_5 offset_trim_b_6 held_modulator
+vmeter_sig_high sig_out_high dac_sig_high 0
+vmeter_ref_high ref_out_high dac_iref_high 0
+vmeter_dac_sum_high dac_sum_high sum_high 0
+vmeter_offset_high offset_sum_high sum_high 0
+vmeter_dac_dump_high dac_dump_high dump_high 0
+
+.control
+save i(vmeter_sig_low) i(vmeter_ref_low) i(vmeter_sig_high) i(vmeter_ref_high) i(vmeter_offset_high)
++ i(vmeter_dac_sum_high) i(vmeter_dac_dump_high)
+
+* Step through every code in one transient
+* A DC sweep would solve every code from scratch with gmin stepping under the compatibility mode,
+* some ten minutes a corner. Each code settles for 18 us, six time constants of the converter loop.
+* Tighten the tolerances far below the default, because a gain step is 0.06% and an offset step
+* 0.58 nA. At reltol 1e-5 one offset step read twice its size.
+option reltol=1e-6 abstol=1e-15 itl4=50
+tran 20u 2600u
+option reltol=1e-3 abstol=1e-12 itl4=10
+
+* Take each gain as the signal slope over the span times 1.2 V over its converter's reference
+let steps_gain = 1.2*(i(vmeter_sig_high)/i(vmeter_ref_high) - i(vmeter_sig_low)/i(vmeter_ref_low))/0.5
+
+* Refer the offset DAC's current to the input as its share of the reference current times 1.2 V
+let steps_offset = 1200*i(vmeter_offset_high)/i(vmeter_ref_high)
+set steps_count = 128
+set steps_dwell = 20e-6
+set steps_vector = steps_gain
+set steps_relative = 1
+set steps_prefix = gain
+set steps_unit = pct
+.endc
+.include measure/steps.inc
+
+.control
+set steps_vector = steps_offset
+set steps_relative = 0
+set steps_prefix = offset
+set steps_unit = mv
+.endc
+.include measure/steps.inc
+
+.control
+
+* Compare the steered current into sum and into dump at code 0
+* While d = 0 the dump pin carries the steered group alone, and while d = 1 it carries the
+* complement group that keeps the dump load constant. Both are read at the end of 20 us.
+linearize i(vmeter_dac_sum_high) i(vmeter_dac_dump_high) i(vmeter_ref_high)
+let into_sum = i(vmeter_dac_sum_high)[130] - i(vmeter_dac_sum_high)[129]
+let into_dump = i(vmeter_dac_dump_high)[129]
+let steer_error_pct = abs(into_sum/into_dump - 1)*100
+let steer_ua = abs(into_dump)*1e6
+let dump_step_pct = abs(i(vmeter_dac_dump_high)[130]/i(vmeter_dac_dump_high)[129] - 1)*100
+let iref_ua = i(vmeter_ref_high)[129]*1e6
+echo "steer_error_pct = $&steer_error_pct"
+echo "steer_ua = $&steer_ua"
+echo "dump_step_pct = $&dump_step_pct"
+echo "iref_ua = $&iref_ua"
+.endc
 .end

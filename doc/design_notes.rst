@@ -74,6 +74,18 @@ Converter loop margin of 12 to 21 degrees
    node (about 470 kHz), made worse by the string capacitance. The tail now carries 62 nA,
    which puts the crossover near 60 kHz, and the worst margin is about 63 degrees.
 
+Converter loop margin with the tap wire loads
+   With the front end's estimated wire loads in the loop bench, the first-cut converter's
+   margin fell from 67.0 to 60.3 degrees at tt. The 5 fF on each of the 128 taps adds lag
+   along the string near the 50 kHz crossover. The bench keeps every estimated load, and
+   the present converter reads 69.6 to 70.6 degrees.
+
+Nonlinearity on the real bias at ss_cold
+   The real bias block gives 0.409 uA at ss_cold instead of 0.5 uA. On it the endpoint
+   nonlinearity is 0.206 mV at gain code 0 and 0.293 mV at code -64, against 0.083 mV and
+   0.123 mV with 0.5 uA into the signal converter alone, so the bias current sets most of
+   the bow. The 0.5 mV row is met and the 0.25 mV stretch row is not.
+
 Noise of the OTA's nfet mirror
    The noise bench gave 68 uV at tt (79 uV at ss_cold) against 60 uV. The undegenerated
    nfet mirror of each converter OTA gave 58 of the 68 uV, because the input pair runs at
@@ -147,6 +159,18 @@ Complement switch that could not conduct
 
 Measurements
 ------------
+
+A failed let keeping the previous loop's figures
+   A loop whose probes were missing reported the margin of the loop measured before it,
+   because ngspice keeps a vector's old value when a let fails. Each shared measurement
+   fragment now clears every vector it computes before each case, and a case that cannot
+   be measured prints a margin of zero, the whole 150 us window as its settling time, or no
+   figure at all. The known-answer decks in tests/cases check each of these.
+
+Offset staircase read one step twice too large
+   The transient staircase that replaced the 128-point DC sweep of the offset trim read one
+   step at 0.70 mV instead of 0.35 mV at reltol 1e-5, and 2 to 6% high with trtol raised.
+   It runs at reltol 1e-6 with the default trtol, where it gives 0.352 mV at tt.
 
 Noise analysis with no AC input
    Without `ac 1` on the input source ngspice aborts .noise with only a warning. The bench

@@ -1,0 +1,146 @@
+import re
+import subprocess
+from pathlib import Path
+
+import pytest
+
+CASES = Path(__file__).resolve().parent / "cases"
+
+# Same simulator settings as the sign-off runs
+SPICEINIT = """set num_threads=1
+set ng_nomodcheck
+set norefvalue
+set numdgt=10
+set ngbehavior=hsa
+"""
+
+FIGURE = re.compile(r"^(\w+) = (\S+)$")
+
+
+def run_deck(name, folder):
+    """Run a known-answer deck on ngspice and return its output and printed figures."""
+    deck = CASES / name
+    assert deck.is_file(), f"{deck} is missing"
+    (folder / ".spiceinit").write_text(SPICEINIT)
+    print(f"running ngspice on {deck.name}", flush=True)
+    result = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True,
+                            timeout=120, check=False)
+    assert result.returncode == 0, f"ngspice exited with {result.returncode} on {deck.name}"
+    figures = {}
+    for line in result.stdout.splitlines():
+        match = FIGURE.match(line.strip())
+        if match:
+            figures.setdefault(match.group(1), []).append(float(match.group(2)))
+    return result.stdout + result.stderr, figures
+
+
+def clean(output):
+    """Fail on any simulator error in a deck that should run cleanly."""
+    bad = [line for line in output.splitlines() if re.search(r"error|not available", line, re.IGNORECASE)]
+    assert not bad, bad[0]
+
+
+def margin_line(output, name):
+    """Margin and crossover of a loop from the margin fragment's log line."""
+    match = re.search(rf"^{name} in \w+: margin (\S+) deg at (\S+) Hz", output, re.MULTILINE)
+    assert match, f"no margin line for {name}"
+    return float(match.group(1)), float(match.group(2))
+
+
+def test_tian_probes_give_the_two_pole_margins(tmp_path):
+    output, figures = run_deck("tian_two_pole.sp", tmp_path)
+    clean(output)
+
+    # Loop a, 500 over poles at 100 Hz and 50 kHz, is the worse in either order
+    assert figures["pm_ab_deg"] == [pytest.approx(51.97, abs=0.3)]
+    assert figures["pm_ba_deg"] == [pytest.approx(51.97, abs=0.3)]
+    assert figures["pm_b_deg"] == [pytest.approx(65.78, abs=0.3)]
+    margin, crossover = margin_line(output, "a")
+    assert crossover == pytest.approx(39.31e3, rel=0.01)
+    margin, crossover = margin_line(output, "b")
+    assert crossover == pytest.approx(22.75e3, rel=0.01)
+
+
+def test_tian_refuses_loops_it_cannot_measure(tmp_path):
+    output, figures = run_deck("tian_failing.sp", tmp_path)
+
+    # No crossover, positive feedback and missing probes all read zero degrees
+    assert figures["pm_low_deg"] == [0]
+    assert figures["pm_positive_deg"] == [0]
+    assert figures["pm_absent_deg"] == [0]
+    for name in ("low", "positive", "absent"):
+        assert re.search(rf"^{name} in \w+: no valid crossover", output, re.MULTILINE)
+    assert "vector ac1.tian_return_absent is not available" in output
+
+
+def test_follower_drive_gives_the_two_pole_margins(tmp_path):
+    output, figures = run_deck("follower_two_pole.sp", tmp_path)
+
+    # Follower a, 1000 over the same poles, is the worse in either order
+    assert figures["pm_ab_deg"] == [pytest.approx(38.76, abs=0.3)]
+    assert figures["pm_ba_deg"] == [pytest.approx(38.76, abs=0.3)]
+    assert figures["pm_b_deg"] == [pytest.approx(65.78, abs=0.3)]
+    margin, crossover = margin_line(output, "a")
+    assert crossover == pytest.approx(62.48e3, rel=0.01)
+
+    # A follower of gain 0.5 has no crossover
+    assert figures["pm_low_deg"] == [0]
+    assert re.search(r"^low in \w+: no valid crossover", output, re.MULTILINE)
+
+
+def test_endpoint_fit_reads_each_bow(tmp_path):
+    output, figures = run_deck("endpoint_fit_bow.sp", tmp_path)
+
+    # Bows of 0.1 mV, 0.3 mV and 0.2 mV below or above the endpoint line
+    assert figures["inl_small_mv"][:2] == [pytest.approx(0.1, rel=1e-3)] * 2
+    assert figures["inl_large_mv"] == [pytest.approx(0.3, rel=1e-3)] * 2
+    assert figures["inl_negative_mv"] == [pytest.approx(0.2, rel=1e-3)] * 2
+
+    # The largest is the worst in either order, and a falling or missing source leaves no worst
+    assert figures["inl_mv"] == [pytest.approx(0.3, rel=1e-3)] * 2
+    assert "falling cannot be fitted" in output
+    assert "absent cannot be fitted" in output
+    assert "vector fit_current_absent is not available" in output
+    assert "inl_falling_mv" not in figures
+
+
+def test_settling_times_exponential_currents(tmp_path):
+    output, figures = run_deck("settling_exponential.sp", tmp_path)
+
+    # 10 us ln 50 after a start 4 us ahead of the 90% point, and 5 us ln 25 after it
+    assert figures["settle_us_slow"] == [pytest.approx(16.09, abs=0.1)] * 2
+    assert figures["settle_us_fast"][:2] == [pytest.approx(35.12, abs=0.1)] * 2
+    assert figures["settle_us"][:2] == [pytest.approx(35.12, abs=0.1)] * 2
+
+    # Ringing, a missing ramp and a steady current off nominal read the whole 150 us window
+    assert figures["settle_us_ringing"] == [150]
+    assert figures["settle_us_absent"] == [150]
+    assert figures["settle_us_fast"][2] == 150
+    assert figures["settle_us"][2:] == [150, 150, 150]
+    assert "vector settle_current_absent is not available" in output
+
+
+def test_steps_read_ranges_and_the_largest_step(tmp_path):
+    output, figures = run_deck("steps_staircase.sp", tmp_path)
+    clean(output.split("steps: steps_offset has")[0])
+
+    # Offset-like, up at code +63
+    assert figures["offset_down_mv"] == [pytest.approx(22.0, abs=1e-6)]
+    assert figures["offset_up_mv"] == [pytest.approx(23.0, abs=1e-6)]
+    assert figures["offset_step_mv"] == [pytest.approx(0.9, abs=1e-6)]
+    assert figures["offset_zero_mv"] == [pytest.approx(0.95, abs=1e-6)]
+    assert "steps_offset changes most into code -26" in output
+
+    # Gain-like, up at code -64
+    assert figures["gain_up_pct"] == [pytest.approx(3.83387, rel=1e-4)]
+    assert figures["gain_down_pct"] == [pytest.approx(3.86382, rel=1e-4)]
+    assert figures["gain_step_pct"] == [pytest.approx(0.152968, rel=1e-4)]
+    assert "steps_gain changes most into code 36" in output
+
+    # The larger of two steps wins in either order
+    assert figures["early_step_mv"] == [pytest.approx(0.9, abs=1e-6)]
+    assert figures["late_step_mv"] == [pytest.approx(0.9, abs=1e-6)]
+
+    # Samples spaced other than by the dwell give no figures
+    assert "short_step_mv" not in figures
+    assert "steps_offset has 130 samples" in output
