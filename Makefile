@@ -7,9 +7,9 @@ RTL := $(wildcard rtl/*.sv)
 LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 export TMPDIR := /tmp
 
-.PHONY: all netlists logic test plots two-conversions clean
+.PHONY: all netlists logic test plots two-conversions crossings clean
 
-all: netlists logic
+all: netlists logic layout
 
 # Netlist the xschem leaves
 netlists: $(LEAVES:%=build/xschem/%.spice)
@@ -19,6 +19,18 @@ build/xschem/%.spice: xschem/%.sch
 	@rm -f $@
 	cd xschem && xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o ../build/xschem $*.sch
 	@test -s $@ || { echo "xschem wrote no netlist for $*"; exit 1; }
+
+# Draw the core leaves in Magic
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+.PHONY: layout
+
+layout: build/layout/strings.gds
+
+build/layout/strings.gds: layout/strings.tcl
+	@mkdir -p build/layout
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/strings.tcl < /dev/null
+	@test -s $@ || { echo "magic wrote no layout for strings"; exit 1; }
 
 # Synthesize the logic and write it as kit cells
 logic: build/logic/ph_adc_logic.spice
@@ -42,6 +54,13 @@ plots:
 # Run two consecutive conversions, a record too long for CI (see runs/two_conversions.md)
 two-conversions: all
 	signoff sim signoff/ph_adc.toml two_conversions --corner tt --out build/two_conv
+
+# Run each block's shortest benches at the crossings of the ranges (see runs/crossings.md)
+CROSSING_BENCHES := v2i_linearity gain_drift trim_range loops startup noise offset_zero
+CROSSING_CORNERS := ss_cold_low,ff_hot_low_vdd,ff_hot_high,fs_cold,sf_cold
+
+crossings: all
+	signoff sim crossings/ph_adc_crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) -j 4 --out build/crossings
 
 clean:
 	rm -rf build

@@ -157,6 +157,43 @@ Complement switch that could not conduct
    A pfet-only switch from the complement group to its alternate node could not turn on
    (pfet threshold near 1 V there). It is a transmission gate.
 
+Layout
+------
+
+Bus pins in the strings schematic
+   xschem wrote each bus pin of the strings leaf as one comma-joined port on the .subckt
+   line, which ngspice read as a single node, so the selects floated and the operating
+   point was singular. The leaf has one pin per select bit, in descending order, while its
+   devices stay vectored.
+
+Tap ratio error floor from gmin
+   At gain code 0 the tap ratio reads 0.017% off, although both strings are equal there by
+   construction. ngspice puts gmin (1e-12 S) across each of the multiplexer's junctions,
+   which feeds about 0.35 nA from vdd into the signal string. The bench keeps the default
+   gmin, so the figure includes the same injection that every whole-circuit deck sees.
+
+Segment length off the 5 nm grid
+   The 5.063 um trim segments are drawn and extracted at 5.06 um, 0.048% below the
+   schematic, because Magic's grid is 5 nm. The effect on the tap ratio is below 0.002%.
+
+Metal area of unused gate contacts
+   The generator puts a gate contact at both ends of each multiplexer device. The inner ones
+   carry no wire, and at about 0.013 um2 of metal1 they broke met1.6 on all 288 devices. The
+   script widens them to about 0.1 um2.
+
+Latch-up rules on the drawn converter
+   Magic's full rules require every diffusion to lie within 15 um of a tap. The 60 um tall
+   stack devices and the input pair broke that rule with taps only around the rows, so each
+   stack device has an n-tap strip on both sides, which also gives every stack device the
+   same surroundings, and a p-tap bar runs above the pair. The snakes need 1 um between them
+   for the rpm spacing rule.
+
+Snake length in the extraction
+   Magic extracts a res_high_po_0p35 snake of n fingers of length l as n (l + 0.13) - 4.29 um.
+   A finger length off the 0.01 um grid put the finger ends off grid and read 1612 um instead
+   of 1600 um. The degeneration snakes use 140 fingers of 11.33 um and 68 fingers of
+   17.58 um, which extract within 0.01% of the schematic.
+
 Measurements
 ------------
 
