@@ -32,6 +32,14 @@ build/layout/strings.gds: layout/strings.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/strings.tcl < /dev/null
 	@test -s $@ || { echo "magic wrote no layout for strings"; exit 1; }
 
+layout: build/layout/v2i.gds
+
+build/layout/v2i.gds: layout/v2i.tcl
+	@mkdir -p build/layout
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/v2i.tcl < /dev/null
+	@test -s $@ || { echo "magic wrote no layout for v2i"; exit 1; }
+
 # Synthesize the logic and write it as kit cells
 logic: build/logic/ph_adc_logic.spice
 
