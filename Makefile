@@ -40,6 +40,14 @@ build/layout/v2i.gds: layout/v2i.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/v2i.tcl < /dev/null
 	@test -s $@ || { echo "magic wrote no layout for v2i"; exit 1; }
 
+layout: build/layout/dac.gds
+
+build/layout/dac.gds: layout/dac.tcl
+	@mkdir -p build/layout
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/dac.tcl < /dev/null
+	@test -s $@ || { echo "magic wrote no layout for dac"; exit 1; }
+
 # Synthesize the logic and write it as kit cells
 logic: build/logic/ph_adc_logic.spice
 

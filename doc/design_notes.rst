@@ -194,6 +194,13 @@ Snake length in the extraction
    of 1600 um. The degeneration snakes use 140 fingers of 11.33 um and 68 fingers of
    17.58 um, which extract within 0.01% of the schematic.
 
+Fixed current lost to the signal meter
+   The DAC's own bench first held sig at the summing node's voltage through a meter. Once
+   the sum wiring had resistance, the fixed group's current found a second path through the
+   closed signal switch, and the fixed ratio read 0.62% low at ff_hot. The bench now feeds sig
+   from a 1.5 uA source of 10 Gohm, as the converter does, and subtracts its metered current.
+   The figure is 0.0016% with wire resistance (dac_units, extracted).
+
 Measurements
 ------------
 
