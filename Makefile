@@ -64,8 +64,9 @@ test:
 	python3 -m pytest -q tests
 
 # Draw the committed figures
-plots:
+plots: layout
 	python3 scripts/plot_block_diagram.py doc/block_diagram.png
+	python3 scripts/plot_layout.py build/layout/v2i.gds build/layout/strings.gds build/layout/dac.gds --out doc
 
 # Run two consecutive conversions, a record too long for CI (see runs/two_conversions.md)
 two-conversions: all

@@ -80,11 +80,12 @@ Converter loop margin with the tap wire loads
    along the string near the 50 kHz crossover. The bench keeps every estimated load, and
    the present converter reads 69.6 to 70.6 degrees.
 
-Nonlinearity on the real bias at ss_cold
-   The real bias block gives 0.409 uA at ss_cold instead of 0.5 uA. On it the endpoint
-   nonlinearity is 0.206 mV at gain code 0 and 0.293 mV at code -64, against 0.083 mV and
-   0.123 mV with 0.5 uA into the signal converter alone, so the bias current sets most of
-   the bow. The 0.5 mV row is met and the 0.25 mV stretch row is not.
+Nonlinearity at ss_cold after the stacks were lengthened
+   On the real bias block the endpoint nonlinearity was 0.29 mV at ss_cold and gain code
+   -64, and 0.36 mV at sf, 1.7 V, 0 C. The four-device pass stack needed 1.36 V of gate
+   drive, so the OTA output sat at 0.34 V and its nfet output cascode had 22 mV left before
+   leaving saturation, and the OTA's gain fell at the top of the span. Each stack device is
+   now two 60 um fingers, and the nonlinearity is 0.057 mV at ss_cold (schematic).
 
 Noise of the OTA's nfet mirror
    The noise bench gave 68 uV at tt (79 uV at ss_cold) against 60 uV. The undegenerated
@@ -187,6 +188,13 @@ Latch-up rules on the drawn converter
    stack device has an n-tap strip on both sides, which also gives every stack device the
    same surroundings, and a p-tap bar runs above the pair. The snakes need 1 um between them
    for the rpm spacing rule.
+
+Two-finger stack devices and the latch-up reach
+   A two-finger device from the generator puts its shared drain between two 20 um gates,
+   21 um from the nearest n-tap, which breaks Magic's 15 um latch-up rule along the middle
+   strip. Each 120 um stack device is drawn as two single 60 um fingers with an n-tap between
+   them, mirrored so that their drains face, and LVS merges the pair into the schematic's
+   device. The converter leaf grew from 262 um to 488 um wide.
 
 Snake length in the extraction
    Magic extracts a res_high_po_0p35 snake of n fingers of length l as n (l + 0.13) - 4.29 um.

@@ -62,7 +62,7 @@ array set model {
 # Place a row of devices side by side, diffusion lower edges on y0
 # Each device is {kind w l left right gate}, with the nets of its left and right strips.
 proc row {name x_left y0 devices {gap 0.1}} {
-    global row_devices diff_offset bar_offset half_margin model
+    global row_devices row_end diff_offset bar_offset half_margin model
     set row_devices($name) {}
     set x $x_left
     foreach device $devices {
@@ -77,6 +77,7 @@ proc row {name x_left y0 devices {gap 0.1}} {
         lappend row_devices($name) [list $x $y0 $w $l $left $right $gate $y_bar]
         set x [expr {$x + $half + $gap}]
     }
+    set row_end($name) $x
 }
 
 # Centre of a device's left or right strip
@@ -162,37 +163,63 @@ proc bridge {name first} {
     rect metal1 [expr {[strip_x $l1 $x1 right] - 0.115}] $y0 [expr {[strip_x $l2 $x2 left] + 0.115}] [expr {$y0 + $w}]
 }
 
+# Join every pair of facing strips that share a net
+proc bridges {name} {
+    global row_devices
+    set count [llength $row_devices($name)]
+    for {set i 0} {$i < $count - 1} {incr i} {
+        set right [lindex $row_devices($name) $i 5]
+        set left [lindex $row_devices($name) [expr {$i + 1}] 4]
+        if {$right eq $left} {
+            bridge $name $i
+        }
+    }
+}
+
 # Floorplan
 # The pfets stand in four rows under one n-well and the nfets in one band below it, with two
 # degeneration resistors under the band. Strips rise to metal2 tracks above their row, gates
 # leave through the bar under it, and metal3 spines join the tracks of a net.
 set x_ring_left 0.0
-set x_ring_right 249.0
-set x_edge 261.0
-array set spine {
-    vdd 251.0 gate 252.0 vcp 253.0 vbp 254.0 fa 255.0 fb 256.0 ma 257.0 vcn 258.0 vss 259.0
-    sa 33.5 sb 34.5 sn 180.0
+
+# Pass and copy stacks, interdigitated as Q P P Q Q P P Q with a two-finger dummy at each end
+# Each 120 um device is two single 60 um fingers with an n-tap between them, because the shared
+# drain of a two-finger device would lie 21 um from the nearest tap, beyond the 15 um latch-up reach.
+puts "v2i: pass and copy stacks"
+
+# Mirror the second finger so that the drains face
+proc fingers {source drain gate} {
+    list [list pfet 60 20 $source $drain $gate] [list pfet 60 20 $drain $source $gate]
 }
 
-# Pass and copy stacks, interdigitated as Q P P Q Q P P Q with a dummy at each end
-puts "v2i: pass and copy stacks"
-set dummy {pfet 60 20 vdd vdd vdd}
-row stack 1.5 0.0 [list $dummy \
-    {pfet 60 20 vdd qu gate} {pfet 60 20 vdd pu gate} {pfet 60 20 pu pm gate} {pfet 60 20 qu qm gate} \
-    {pfet 60 20 qm ql gate} {pfet 60 20 pm pl gate} {pfet 60 20 pl pd gate} {pfet 60 20 ql qd gate} \
-    $dummy] 1.6
-# The 1.6 um gaps hold the n-taps that stand between the stack devices.
-bar stack 1 8
+# List a dummy, Q1 P1 P2 Q2 Q3 P3 P4 Q4 and a dummy
+set stack [fingers vdd vdd vdd]
+foreach {source drain} {vdd qu vdd pu pu pm qu qm qm ql pm pl pl pd ql qd} {
+    lappend stack {*}[fingers $source $drain gate]
+}
+lappend stack {*}[fingers vdd vdd vdd]
+row stack 1.5 0.0 $stack 1.6
+# The 1.6 um gaps hold the n-taps that stand between the stack fingers.
+bar stack 2 17
 ties stack
-bridge stack 2
-bridge stack 4
-bridge stack 6
-tracks stack {vdd 30.0 qu 20.0 pm 25.0 ql 35.0 pd 8.5 qd 9.5}
+bridges stack
+tracks stack {qu 20.0 pm 25.0 vdd 30.0 ql 35.0 pu 40.0 qm 45.0 pl 50.0 pd 8.5 qd 9.5}
 gates stack {gate -0.32}
+
+# Hang the cascodes, the ring's right side and the spines off the stack's end
+set x_cascode [expr {$row_end(stack) + 2.1}]
+set x_ring_right [expr {$x_cascode + 20.0}]
+set x_edge [expr {$x_ring_right + 12.0}]
+set offset 2.0
+foreach net {vdd gate vcp vbp fa fb ma vcn vss} {
+    set spine($net) [expr {$x_ring_right + $offset}]
+    set offset [expr {$offset + 1.0}]
+}
+array set spine {sa 33.5 sb 34.5 sn 180.0}
 
 # Cascodes, each split in two as Q P P Q between dummies, and the folding cascodes
 set dummy {pfet 10 1 vdd vdd vdd}
-row cascode 229.0 2.0 [list $dummy \
+row cascode $x_cascode 2.0 [list $dummy \
     {pfet 10 1 qd out vcp} {pfet 10 1 pd top vcp} {pfet 10 1 top pd vcp} {pfet 10 1 out qd vcp} \
     $dummy {pfet 4 2 fa ma vcp} {pfet 4 2 fb gate vcp}]
 bar cascode 1 4
@@ -314,7 +341,7 @@ foreach y [list $y_ntap_top -1.8 -11.3 $y_ntap_bottom] {
     tap_line nsd nsc $x_ring_left $y $x_ring_right $y
 }
 
-# Stand a tap between stack devices, so that every strip is near one and each device sees the same
+# Stand a tap between stack fingers, so that every strip is near one and each finger sees the same
 set half_pitch [expr {([lindex $row_devices(stack) 1 0] - [lindex $row_devices(stack) 0 0]) / 2.0}]
 foreach device $row_devices(stack) {
     set x [expr {[lindex $device 0] + $half_pitch}]

@@ -156,16 +156,16 @@ C {devices/lab_pin.sym} 1220 830 0 0 {name=l77 lab=sb}
 C {devices/lab_pin.sym} 1180 800 0 0 {name=l78 lab=ma}
 C {devices/lab_pin.sym} 1220 800 0 0 {name=l79 lab=vss}
 T {mirror 94 nA, 64 um2 for flicker noise} 1240 780 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 0 0 0 {name=MPP1 L=20 W=60 nf=1 mult=1
-ad=17.4 pd=120.58 as=17.4 ps=120.58
+C {sky130_fd_pr/pfet_01v8.sym} 1600 0 0 0 {name=MPP1 L=20 W=120 nf=2 mult=1
+ad=17.4 pd=121.16 as=34.8 ps=242.32
 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1620 -30 0 0 {name=l80 lab=vdd}
 C {devices/lab_pin.sym} 1620 30 0 0 {name=l81 lab=pu}
 C {devices/lab_pin.sym} 1580 0 0 0 {name=l82 lab=gate}
 C {devices/lab_pin.sym} 1620 0 0 0 {name=l83 lab=vdd}
-T {pass top quarter, 80 um stack for flicker noise} 1640 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 200 0 0 {name=MPP2 L=20 W=60 nf=1 mult=1
-ad=17.4 pd=120.58 as=17.4 ps=120.58
+T {pass top quarter, 80 um stack for flicker noise, two 60 um fingers so that the OTA output keeps its cascode in saturation at ss_cold} 1640 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 200 0 0 {name=MPP2 L=20 W=120 nf=2 mult=1
+ad=17.4 pd=121.16 as=34.8 ps=242.32
 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1620 170 0 0 {name=l84 lab=pu}
 C {devices/lab_pin.sym} 1620 230 0 0 {name=l85 lab=pm}
@@ -180,16 +180,16 @@ C {devices/lab_pin.sym} 1620 430 0 0 {name=l89 lab=top}
 C {devices/lab_pin.sym} 1580 400 0 0 {name=l90 lab=vcp}
 C {devices/lab_pin.sym} 1620 400 0 0 {name=l91 lab=vdd}
 T {pass cascode, wide for 0.1 V saturation at 2 uA} 1640 380 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2000 0 0 0 {name=MPQ1 L=20 W=60 nf=1 mult=1
-ad=17.4 pd=120.58 as=17.4 ps=120.58
+C {sky130_fd_pr/pfet_01v8.sym} 2000 0 0 0 {name=MPQ1 L=20 W=120 nf=2 mult=1
+ad=17.4 pd=121.16 as=34.8 ps=242.32
 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2020 -30 0 0 {name=l92 lab=vdd}
 C {devices/lab_pin.sym} 2020 30 0 0 {name=l93 lab=qu}
 C {devices/lab_pin.sym} 1980 0 0 0 {name=l94 lab=gate}
 C {devices/lab_pin.sym} 2020 0 0 0 {name=l95 lab=vdd}
 T {copy top quarter, equal to pass} 2040 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2000 200 0 0 {name=MPQ2 L=20 W=60 nf=1 mult=1
-ad=17.4 pd=120.58 as=17.4 ps=120.58
+C {sky130_fd_pr/pfet_01v8.sym} 2000 200 0 0 {name=MPQ2 L=20 W=120 nf=2 mult=1
+ad=17.4 pd=121.16 as=34.8 ps=242.32
 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2020 170 0 0 {name=l96 lab=qu}
 C {devices/lab_pin.sym} 2020 230 0 0 {name=l97 lab=qm}
@@ -251,32 +251,32 @@ C {devices/lab_pin.sym} 3420 630 0 0 {name=l126 lab=vcn}
 C {devices/lab_pin.sym} 3380 600 0 0 {name=l127 lab=vbp}
 C {devices/lab_pin.sym} 3420 600 0 0 {name=l128 lab=vdd}
 T {vcn source lower half} 3440 580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 -400 0 0 {name=MPP3 L=20 W=60 nf=1 mult=1
-ad=17.4 pd=120.58 as=17.4 ps=120.58
+C {sky130_fd_pr/pfet_01v8.sym} 1600 -400 0 0 {name=MPP3 L=20 W=120 nf=2 mult=1
+ad=17.4 pd=121.16 as=34.8 ps=242.32
 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1620 -430 0 0 {name=lmpp3s lab=pm}
 C {devices/lab_pin.sym} 1620 -370 0 0 {name=lmpp3d lab=pl}
 C {devices/lab_pin.sym} 1580 -400 0 0 {name=lmpp3g lab=gate}
 C {devices/lab_pin.sym} 1620 -400 0 0 {name=lmpp3b lab=vdd}
 T {pass third quarter} 1640 -420 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 -200 0 0 {name=MPP4 L=20 W=60 nf=1 mult=1
-ad=17.4 pd=120.58 as=17.4 ps=120.58
+C {sky130_fd_pr/pfet_01v8.sym} 1600 -200 0 0 {name=MPP4 L=20 W=120 nf=2 mult=1
+ad=17.4 pd=121.16 as=34.8 ps=242.32
 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1620 -230 0 0 {name=lmpp4s lab=pl}
 C {devices/lab_pin.sym} 1620 -170 0 0 {name=lmpp4d lab=pd}
 C {devices/lab_pin.sym} 1580 -200 0 0 {name=lmpp4g lab=gate}
 C {devices/lab_pin.sym} 1620 -200 0 0 {name=lmpp4b lab=vdd}
 T {pass bottom quarter} 1640 -220 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2000 -400 0 0 {name=MPQ3 L=20 W=60 nf=1 mult=1
-ad=17.4 pd=120.58 as=17.4 ps=120.58
+C {sky130_fd_pr/pfet_01v8.sym} 2000 -400 0 0 {name=MPQ3 L=20 W=120 nf=2 mult=1
+ad=17.4 pd=121.16 as=34.8 ps=242.32
 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2020 -430 0 0 {name=lmpq3s lab=qm}
 C {devices/lab_pin.sym} 2020 -370 0 0 {name=lmpq3d lab=ql}
 C {devices/lab_pin.sym} 1980 -400 0 0 {name=lmpq3g lab=gate}
 C {devices/lab_pin.sym} 2020 -400 0 0 {name=lmpq3b lab=vdd}
 T {copy third quarter} 2040 -420 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2000 -200 0 0 {name=MPQ4 L=20 W=60 nf=1 mult=1
-ad=17.4 pd=120.58 as=17.4 ps=120.58
+C {sky130_fd_pr/pfet_01v8.sym} 2000 -200 0 0 {name=MPQ4 L=20 W=120 nf=2 mult=1
+ad=17.4 pd=121.16 as=34.8 ps=242.32
 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2020 -230 0 0 {name=lmpq4s lab=ql}
 C {devices/lab_pin.sym} 2020 -170 0 0 {name=lmpq4d lab=qd}

@@ -57,3 +57,17 @@ The stretch row (30 uV) is met at every corner, with 2.8 uV to spare at ss_cold.
 The same run gave, on the schematic: converter loop phase margin 72.5, 70.1 and 76.0 degrees (tt, ss_cold, ff_hot), and linearity at gain code 0 of 0.114, 0.081 and 0.176 mV. At ff, 1.7 V, 70 C, gain code -64 and 1.15 V, the pass cascode has 174 mV across it against a saturation voltage of 83 mV, and at ss, 1.7 V, 0 C the same case has 193 mV against 66 mV (a DC operating point of the signal converter on its string, outside the project's benches).
 
 These sizes and this referral are the design's from this attempt on, so no third attempt was made.
+
+## Follow-up: wider stacks for the OTA's output headroom
+
+With the block benches on the real bias block, attempt 2's sizes gave 0.29 mV of nonlinearity at ss_cold and gain code -64, and 0.36 mV at sf, 1.7 V, 0 C (runs/crossings.md). The four-device stack needs 1.36 V of gate drive at ss, 1.7 V, 0 C, which pulls the OTA output down to 0.34 V and leaves the output's nfet cascode 22 mV from the edge of saturation. Each stack device is now two fingers of 60/20 (W = 120 um), which lowers the gate drive and restores the cascode. This changes no bias current and no stack length.
+
+Made with `signoff sim signoff/ph_adc.toml v2i_linearity noise loops gain_drift --corner tt,ss_cold,ff_hot --schematic -j 4` on commit 61c7575 with the wider stacks in xschem/v2i.sch. Figures are from the schematic.
+
+| Corner | Noise, worst input (uV) | Linearity, worst code (mV) | Converter loop margin (deg) | Gain drift (%) |
+|---|---|---|---|---|
+| tt | 24.7 | 0.030 | 76.4 | 0.029 |
+| ss_cold | 26.8 | 0.057 | 76.8 | 0.030 |
+| ff_hot | 23.2 | 0.015 | 76.7 | 0.028 |
+
+The noise stretch row holds with 3.2 uV to spare at ss_cold, and the linearity stretch row (0.25 mV) is met again with a wide margin.
