@@ -62,11 +62,13 @@ save i(vmeter_sig_low) i(vmeter_ref_low) i(vmeter_sig_high) i(vmeter_ref_high) i
 
 * Step through every code in one transient
 * A DC sweep would solve every code from scratch with gmin stepping under the compatibility mode,
-* some ten minutes a corner. Each code settles for 18 us, six time constants of the converter loop.
+* some ten minutes a corner. Each code settles for 98 us. The converter loop crosses over near 13 kHz
+* at ss_cold, and the charge that the multiplexer's selects inject at a group boundary took longer than
+* an 18 us dwell to settle, so the steps there read up to five times too large.
 * Tighten the tolerances far below the default, because a gain step is 0.06% and an offset step
 * 0.58 nA. At reltol 1e-5 one offset step read twice its size.
 option reltol=1e-6 abstol=1e-15 itl4=50
-tran 20u 2600u
+tran 100u 13000u
 option reltol=1e-3 abstol=1e-12 itl4=10
 
 * Take each gain as the signal slope over the span times 1.2 V over its converter's reference
@@ -75,7 +77,7 @@ let steps_gain = 1.2*(i(vmeter_sig_high)/i(vmeter_ref_high) - i(vmeter_sig_low)/
 * Refer the offset DAC's current to the input as its share of the reference current times 1.2 V
 let steps_offset = 1200*i(vmeter_offset_high)/i(vmeter_ref_high)
 set steps_count = 128
-set steps_dwell = 20e-6
+set steps_dwell = 100e-6
 set steps_vector = steps_gain
 set steps_relative = 1
 set steps_prefix = gain
@@ -95,7 +97,7 @@ set steps_unit = mv
 
 * Compare the steered current into sum and into dump at code 0
 * While d = 0 the dump pin carries the steered group alone, and while d = 1 it carries the
-* complement group that keeps the dump load constant. Both are read at the end of 20 us.
+* complement group that keeps the dump load constant. Both are read at the end of a dwell.
 linearize i(vmeter_dac_sum_high) i(vmeter_dac_dump_high) i(vmeter_ref_high)
 let into_sum = i(vmeter_dac_sum_high)[130] - i(vmeter_dac_sum_high)[129]
 let into_dump = i(vmeter_dac_dump_high)[129]

@@ -219,6 +219,14 @@ A failed let keeping the previous loop's figures
    be measured prints a margin of zero, the whole 150 us window as its settling time, or no
    figure at all. The known-answer decks in tests/cases check each of these.
 
+Gain steps read five times too large on the drawn core
+   On the extracted core the trim_range staircase read gain steps of 0.18% to 0.34% at
+   every crossing, while DC operating points of the same deck gave 0.056% to 0.066%. The
+   selects that change at a group boundary of the multiplexer inject charge, and the
+   converter loop, which crosses over near 13 kHz at ss_cold with the wider stacks and the
+   extracted strings, had not settled it within the 18 us of each code. Each code now lasts
+   100 us, which costs almost no time because the steps are spent at the edges.
+
 Offset staircase read one step twice too large
    The transient staircase that replaced the 128-point DC sweep of the offset trim read one
    step at 0.70 mV instead of 0.35 mV at reltol 1e-5, and 2 to 6% high with trtol raised.

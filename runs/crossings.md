@@ -1,5 +1,7 @@
 # Crossings of the specification's ranges
 
+## On the schematic
+
 Made with `signoff sim crossings/ph_adc_crossings.toml v2i_linearity gain_drift loops startup noise offset_zero trim_range --corner ss_cold_low,ff_hot_low_vdd,ff_hot_high,fs_cold,sf_cold -j 3` (the benches of `make crossings`) on the working tree that followed commit 5302c5e, before the strings leaf was drawn. Every figure is from the schematic. It took 18.4 minutes on 3 cores.
 
 | Crossing | Process | Supply (V) | Temperature (C) | Resistors and capacitors |
@@ -10,7 +12,7 @@ Made with `signoff sim crossings/ph_adc_crossings.toml v2i_linearity gain_drift 
 | fs_cold | fs | 1.7 | 0 | typical |
 | sf_cold | sf | 1.7 | 0 | typical |
 
-## Figures
+### Figures
 
 | Row | Limit | ss_cold_low | ff_hot_low_vdd | ff_hot_high | fs_cold | sf_cold |
 |---|---|---|---|---|---|---|
@@ -32,6 +34,29 @@ Every binding row holds at every crossing, so no case had to be mended or kept a
 
 The DAC's steering check (the current of one steered group into sum against the same group into dump) differs by 0.22% at most, at fs_cold.
 
-## Not run here
+### Not run here
 
 The comparator has no block bench of its own and is exercised only in the whole-circuit conversion, which was not run at these crossings. The offset trim over mismatch samples is defined at 27 C and was not run at the crossings.
+
+## On the drawn core
+
+Made with the same command on commit bfdc25a, where v2i, strings and dac are drawn and every bench simulates their extraction, and with the pass and copy stacks at two 60 um fingers a device. It took 43.9 minutes on 4 cores, most of it in trim_range, which took 17 to 18 minutes a crossing on the extraction against 5 to 6 on the schematic.
+
+| Row | Limit | ss_cold_low | ff_hot_low_vdd | ff_hot_high | fs_cold | sf_cold |
+|---|---|---|---|---|---|---|
+| linearity, worst of codes -64, 0, +63 (mV) | 0.5 | 0.043 | 0.048 | 0.018 | 0.057 | 0.062 |
+| noise (uV) | 60 | 23.3 | 23.3 | 27.0 | 25.7 | 22.8 |
+| gain_drift (%) | 0.2 | 0.021 | 0.029 | 0.028 | 0.030 | 0.029 |
+| offset trim down / up (mV) | 16 | 22.3 / 22.0 | 22.4 / 22.0 | 22.5 / 22.0 | 22.3 / 22.0 | 22.3 / 22.0 |
+| offset trim step (mV) | 0.5 | 0.360 | 0.364 | 0.373 | 0.359 | 0.366 |
+| gain trim step (%), 20 us a code | 0.1 | 0.213 | 0.249 | 0.247 | 0.180 | 0.338 |
+| converter loop margin (deg) | 55 | 73.4 | 70.5 | 67.7 | 73.3 | 65.8 |
+| integrator 1 margin (deg) | 55 | 103.1 | 109.0 | 117.0 | 106.5 | 106.4 |
+| integrator 2 margin (deg) | 55 | 72.9 | 73.6 | 74.7 | 74.2 | 74.3 |
+| dump buffer margin (deg) | 55 | 102.0 | 101.4 | 103.9 | 103.5 | 103.8 |
+| start-up (us) | 100 | 6.5 | 5.2 | 4.3 | 8.7 | 7.6 |
+| offset zero drift (steps) | 0.333 | 0.087 | 0.072 | 0.076 | 0.088 | 0.090 |
+
+The gain trim step failed at every crossing. DC operating points of the same deck at ss_cold, on the extraction, give steps of 0.056% to 0.066% between every pair of neighbouring codes tried (codes -64 to -62, -8 to +1, +54 to +63), a range of 4.03% down and 3.67% up. The staircase read the first 20 codes with steps of 0.039% to 0.083% at 60 us a code and 0.062% to 0.063% at 100 us a code, against up to 0.5% at 20 us. The selects that change at a group boundary of the multiplexer inject charge that the converter loop, now crossing over near 13 kHz at ss_cold, did not settle within 18 us. The bench now holds each code for 100 us.
+
+With 100 us a code (`signoff sim crossings/ph_adc_crossings.toml trim_range --corner sf_cold,ss_cold,tt,ff_hot -j 4`, on the drawn core, 17.4 minutes), the largest gain step is 0.0627% at sf_cold, and 0.0634%, 0.0625% and 0.0620% at ss_cold, tt and ff_hot. The gain range at sf_cold is 3.65% down and 4.01% up, and the offset step 0.350 mV. The other four crossings were not rerun with the longer dwell.
