@@ -8,16 +8,17 @@ ph_adc two consecutive conversions at pH 5
 .control
 set wr_singlescale
 set wr_vecnames
-save v(clk) v(xdut.rst) v(bitstream) v(electrode) v(xdut.xmodulator.x1) v(xdut.xmodulator.x2) v(xdut.xmodulator.vcm) i(vdd)
+save v(clk) v(xdut.rst) v(bitstream) v(xdut.d) v(electrode) v(xdut.xmodulator.x1) v(xdut.xmodulator.x2) v(xdut.xmodulator.vcm) i(vdd)
 tran 1u 2588u
 let clk = v(clk)
 let rst = v(xdut.rst)
 let bitstream = v(bitstream)
+let decision = v(xdut.d)
 let electrode = v(electrode)
 let x1 = v(xdut.xmodulator.x1)
 let x2 = v(xdut.xmodulator.x2)
 let vcm = v(xdut.xmodulator.vcm)
 let supply = -i(vdd)
-wrdata two_conversions.txt clk rst bitstream electrode x1 x2 vcm supply
+wrdata two_conversions.txt clk rst bitstream decision electrode x1 x2 vcm supply
 .endc
 .end

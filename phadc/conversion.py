@@ -1,17 +1,15 @@
-"""Conversion bench measurement
-
-Reads the whole-circuit runs of the conversion bench, forms each code from the decision
-register, and prints the conversion error, the supply current and the peak integrator states.
-"""
+"""Conversion bench measurement"""
 
 import argparse
+import math
 import os
 import sys
 from pathlib import Path
 
 from phadc import decode, loop, waveform
 
-COLUMNS = ("time", "clk", "rst", "bitstream", "electrode", "x1", "x2", "vcm", "supply")
+COLUMNS = ("time", "clk", "rst", "bitstream", "decision", "electrode", "x1", "x2", "vcm", "supply")
+ELECTRODE_TOLERANCE = 1e-3
 
 
 class ConversionError(Exception):
@@ -50,10 +48,15 @@ def measure(columns, gain_code=0, index=0):
         raise ConversionError("the integrator reset does not rise after the last decision")
 
     # Read each decision just before the next rising edge
+    # The comparator latch still holds the same decision there, so a mis-latched register shows.
     bits = []
-    for index in range(first + 1, last + 1):
-        sample = waveform.value_at(time, columns["bitstream"], edges[index] - 0.1 * period)
-        bits.append(1 if sample > level else 0)
+    for number, index in enumerate(range(first + 1, last + 1), start=1):
+        moment = edges[index] - 0.1 * period
+        bit = 1 if waveform.value_at(time, columns["bitstream"], moment) > level else 0
+        latched = 1 if waveform.value_at(time, columns["decision"], moment) > level else 0
+        if bit != latched:
+            raise ConversionError(f"decision {number} is {bit} in the register but {latched} in the comparator latch")
+        bits.append(bit)
     code = loop.count(bits)
 
     v_in = waveform.mean(time, columns["electrode"], edges[first], end)
@@ -91,23 +94,33 @@ def consecutive(argv=None):
     return 0
 
 
+def label(volts):
+    """Figure suffix of an input written in volts, 0.65 giving 0v65."""
+    return volts.replace(".", "v")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Figures of the conversion bench")
     parser.add_argument("folder", nargs="?", default=os.environ.get("SIGNOFF_DIR", "."))
-    parser.add_argument("--ph", nargs="+", required=True, help="the electrode inputs that the deck ran")
+    parser.add_argument("--inputs", nargs="+", required=True, help="the electrode voltages that the deck ran, in volts")
     args = parser.parse_args(argv)
     folder = Path(args.folder)
     results = []
-    for run in args.ph:
-        path = folder / f"conversion_ph{run}.txt"
+    for volts in args.inputs:
+        path = folder / f"conversion_{volts}.txt"
         print(f"conversion: reading {path}", flush=True)
         try:
+            nominal = float(volts)
+            if not math.isfinite(nominal):
+                raise ValueError(f"the input {volts!r} is not a voltage")
             figures = measure(waveform.read_table(path))
+            if abs(figures["vin_v"] - nominal) > ELECTRODE_TOLERANCE:
+                raise ConversionError(f"the electrode sits at {figures['vin_v']:.6g} V, not at {volts} V")
         except (waveform.WaveformError, ConversionError, ValueError) as error:
             print(f"conversion: {path}: {error}", file=sys.stderr)
             return 1
         for name, value in figures.items():
-            print(f"{name}_ph{run} = {value:.6g}")
+            print(f"{name}_{label(volts)} = {value:.6g}")
         results.append(figures)
     for name in ("error_mv", "supply_ua", "peak_x1_v", "peak_x2_v"):
         print(f"{name} = {max(figures[name] for figures in results):.6g}")

@@ -21,6 +21,8 @@ def synthetic_run(v_in, v_electrode=None, step=0.1e-6, stop=1308e-6):
         columns["rst"].append(0.0 if start + 1e-8 < t < start + 127 * PERIOD + 1e-8 else VDD)
         k = int((t - start - PERIOD / 2) // PERIOD) + 1
         columns["bitstream"].append(VDD * bits[k - 1] if 1 <= k <= 127 else 0.0)
+        k = int((t - start) // PERIOD) + 1
+        columns["decision"].append(VDD * bits[k - 1] if 1 <= k <= 127 else 0.0)
         columns["electrode"].append(v_in if v_electrode is None else v_electrode)
         columns["x1"].append(0.9 + 0.2)
         columns["x2"].append(0.9 - 0.3)
@@ -52,10 +54,21 @@ def test_falling_edges_give_another_code():
         conversion.measure(columns)
 
 
-def test_missing_column_fails():
+@pytest.mark.parametrize("name", ["bitstream", "decision"])
+def test_missing_column_fails(name):
     columns, _ = synthetic_run(0.8)
-    del columns["bitstream"]
-    with pytest.raises(conversion.ConversionError):
+    del columns[name]
+    with pytest.raises(conversion.ConversionError, match="missing columns"):
+        conversion.measure(columns)
+
+
+@pytest.mark.parametrize("column", ["bitstream", "decision"])
+def test_register_that_disagrees_with_the_latch_fails(column):
+    columns, _ = synthetic_run(0.8)
+    start = 35e-6 + 40 * PERIOD
+    columns[column] = [VDD - value if start + 0.6 * PERIOD < t < start + 1.4 * PERIOD else value
+                       for t, value in zip(columns["time"], columns[column])]
+    with pytest.raises(conversion.ConversionError, match="decision 41 is"):
         conversion.measure(columns)
 
 
@@ -80,20 +93,64 @@ def write_run(path, columns):
     path.write_text("\n".join(lines) + "\n")
 
 
+def figures_printed(capsys):
+    return dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+
+
+def test_both_ends_of_the_span(tmp_path, capsys):
+    codes = {}
+    for volts in ("0.65", "1.15"):
+        columns, codes[volts] = synthetic_run(float(volts), step=0.25e-6)
+        write_run(tmp_path / f"conversion_{volts}.txt", columns)
+    assert conversion.main([str(tmp_path), "--inputs", "0.65", "1.15"]) == 0
+    lines = figures_printed(capsys)
+    assert int(lines["code_0v65"]) == codes["0.65"]
+    assert int(lines["code_1v15"]) == codes["1.15"]
+    assert codes["1.15"] > 2 * codes["0.65"]
+    assert float(lines["vin_v_1v15"]) == pytest.approx(1.15)
+    assert float(lines["error_mv"]) < 0.15
+
+
 @pytest.mark.parametrize("order", [(0.001, 0.003), (0.003, 0.001)])
 def test_worst_of_two_runs_in_both_orders(tmp_path, capsys, order):
-    for name, shift in zip(("4", "10"), order):
-        columns, _ = synthetic_run(0.9, v_electrode=0.9 + shift, step=0.25e-6)
-        write_run(tmp_path / f"conversion_ph{name}.txt", columns)
-    assert conversion.main([str(tmp_path), "--ph", "4", "10"]) == 0
-    lines = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
-    assert 2.8 < float(lines["error_mv"]) < 3.2
+    for volts, shift in zip(("0.65", "1.15"), order):
+        columns, _ = synthetic_run(float(volts) - shift, v_electrode=float(volts), step=0.25e-6)
+        write_run(tmp_path / f"conversion_{volts}.txt", columns)
+    assert conversion.main([str(tmp_path), "--inputs", "0.65", "1.15"]) == 0
+    assert 2.8 < float(figures_printed(capsys)["error_mv"]) < 3.2
 
 
 def test_missing_run_fails(tmp_path):
-    columns, _ = synthetic_run(0.9, step=0.25e-6)
-    write_run(tmp_path / "conversion_ph4.txt", columns)
-    assert conversion.main([str(tmp_path), "--ph", "4", "10"]) == 1
+    columns, _ = synthetic_run(0.65, step=0.25e-6)
+    write_run(tmp_path / "conversion_0.65.txt", columns)
+    assert conversion.main([str(tmp_path), "--inputs", "0.65", "1.15"]) == 1
+
+
+def test_electrode_off_the_span_end_fails(tmp_path, capsys):
+    columns, _ = synthetic_run(1.15, v_electrode=1.1485, step=0.25e-6)
+    write_run(tmp_path / "conversion_1.15.txt", columns)
+    assert conversion.main([str(tmp_path), "--inputs", "1.15"]) == 1
+    assert "not at 1.15 V" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("volts", ["low", "nan"])
+def test_garbled_input_fails(tmp_path, volts):
+    columns, _ = synthetic_run(0.65, step=0.25e-6)
+    write_run(tmp_path / f"conversion_{volts}.txt", columns)
+    assert conversion.main([str(tmp_path), "--inputs", volts]) == 1
+
+
+def test_garbled_table_fails(tmp_path, capsys):
+    columns, _ = synthetic_run(0.65, step=0.25e-6)
+    path = tmp_path / "conversion_0.65.txt"
+    write_run(path, columns)
+    lines = path.read_text().splitlines()
+    words = lines[100].split()
+    words[3] = "x"
+    lines[100] = " ".join(words)
+    path.write_text("\n".join(lines) + "\n")
+    assert conversion.main([str(tmp_path), "--inputs", "0.65"]) == 1
+    assert "is not a number" in capsys.readouterr().err
 
 
 def test_second_conversion_of_a_run(tmp_path, capsys):
