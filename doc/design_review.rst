@@ -95,3 +95,125 @@ found by reading alone and are not yet shown by a simulation say so.
      - None
      - The loop range is stated as 0.214 to 0.753. The loop model's states move little.
      - conversion, peak states
+
+Review of the first landing
+---------------------------
+
+The first landing on first-cut transistors was reviewed by reading every leaf netlist,
+bench and measurement, and by operating points and whole-circuit conversions outside the
+project's benches. No circuit fault broke a row. The findings are gaps in coverage, benches
+that broke the project's own rules, and budgets.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 32 28
+
+   * - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - The conversion bench converted at pH 4 and 10 (u = 0.317 to 0.630). At 0.65 V and
+       1.15 V the second integrator's peak state is 38% and 45% larger, and no row held
+       those inputs.
+     - Moderate
+     - The conversion bench converts at 0.65 V and 1.15 V at every corner, with the
+       electrode's pH set from the run's temperature.
+     - conversion_tt and conversion
+   * - Linearity was measured at gain code 0 only, while code -64 raises the string top
+       by 4% where the pass cascode has the least margin (ff, 1.7 V, 70 C).
+     - Moderate
+     - The linearity bench sweeps the nine inputs at gain codes -64, 0 and +63 and prints
+       the worst.
+     - linearity
+   * - gain_drift, v2i_linearity and offset_trim fed the converters from ideal 0.5 uA
+       sources and held outputs and the summing node with ideal sources, so these rows
+       never saw the bias block's spread (0.409 uA at ss_cold, 0.622 uA at ff, 1.7 V, 70 C).
+     - Serious
+     - Every block bench feeds its blocks from the real bias block and loads them with
+       their real next stage. Only zero-volt meters stand between blocks.
+     - gain_drift, linearity, offset_after_trim, trim range rows, stability rows, startup
+   * - The offset DAC's sink cascode ran out of saturation at ss, 1.7 V, 0 C, so the code-0
+       offset moved 0.14 mV from 1.7 V to 1.9 V and 0.09 mV from 0 C to 70 C, and a trim
+       made at 27 C and 1.8 V drifted.
+     - Moderate
+     - A wide-swing cascode bias for the sink, and the feed group at the bits' drain
+       voltage.
+     - offset_zero_drift, a row of the project's own (movement at fixed trim over supply
+       and temperature, at most a third of a trim step)
+   * - The measurements written inside decks (loop gain and phase margin, settling time,
+       endpoint fit, trim step maxima) had no tests, so a swapped probe or sign would pass.
+     - Moderate
+     - Each measurement sits in a fragment that its bench and a known-answer deck both
+       include. The known-answer decks are built from bench-only sources.
+     - make test
+   * - The two-conversion record predated the converter change of the first landing.
+     - Minor
+     - The record is rerun on the current design, with the drawn core.
+     - runs/two_conversions.md
+   * - An open item claimed that a binary offset DAC group drawn with m reads optimistic
+       mismatch. The kit divides the spread by the square root of l·w·mult, so a group has
+       the right spread for its total current.
+     - Minor
+     - The item is removed.
+     - signoff/pending
+   * - One whole-circuit run took 560 to 620 s on one thread, which leaves no room in CI for
+       the model bench's two transistor runs a corner.
+     - Serious
+     - Not fixed yet. trim_range's offset sweep is a transient staircase, but the
+       whole-circuit run keeps its tolerance and clock, and stands on the open list.
+     - runs/cpu_time.md and the times that CI prints
+   * - The noise stretch row needed the DAC and converter sizes before they are drawn.
+     - Moderate
+     - Settled in recorded attempts before any layout. The ranking showed the steered DAC
+       group to be small, and the gap between the two decision states to be the reference
+       converter's weight. The pass and copy stacks are four 20 um devices, and the OTA pair
+       and mirror are larger. The measurement now refers integrator 1's output noise through
+       the charge on C1, because the earlier referral multiplied it by the converter's
+       roll-off above its loop bandwidth.
+     - noise and noise_stretch, runs/noise_attempts.md
+
+Review of the revised plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 32 28
+
+   * - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - A model fault planted in a drawn leaf moves nothing, because every bench simulates
+       the extraction, and a fault that the model follows leaves model_match met (one
+       steered DAC unit missing gives a real error of 43.9 mV at 1.15 V).
+     - Serious
+     - The model's own figures live in a short command bench apart from model_match, and
+       the model fault goes into a block that stays a schematic and gives the model a
+       parameter.
+     - The model bench and its fault, not built yet (open list)
+   * - model_match at a corner is one job of two whole-circuit runs, which signoff starts
+       last, so CI would take about 28 minutes.
+     - Serious
+     - Budget CI by its job queue, aim at 200 s a whole-circuit run, keep every planted
+       fault on a block bench, and sign off the leaf configurations alongside.
+     - runs/cpu_time.md and the times that CI prints
+   * - A crossing at another process or passive corner cannot be an `at` row, and a corner
+       added to the main configuration runs every row there.
+     - Serious
+     - Crossings run once outside CI from a configuration of their own (`make crossings`).
+       Every binding row held at every crossing, on the schematic and again on the drawn
+       core, so no case needed a row or a second configuration.
+     - runs/crossings.md
+   * - A merged strings leaf would never be simulated while decks name the three old
+       leaves, and LVS would have no schematic to match.
+     - Moderate
+     - One xschem leaf, strings, holds both strings and the tap multiplexer, and every
+       deck and cell list names it. It is drawn and signed off in a configuration of its
+       own, and the macro's benches simulate its extraction.
+     - signoff/strings.toml, and report.json of the macro's sign-off run
+   * - Crossings and speed closed before the noise sizes moved would fail again after the
+       noise work and after extraction.
+     - Moderate
+     - The noise sizes were settled first. Crossings and timing are run after them, and
+       again on the extracted core.
+     - runs/crossings.md, runs/cpu_time.md
