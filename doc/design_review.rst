@@ -148,8 +148,9 @@ that broke the project's own rules, and budgets.
      - make test
    * - The two-conversion record predated the converter change of the first landing.
      - Minor
-     - The record is rerun on the current design, with the drawn core.
-     - runs/two_conversions.md
+     - Not done yet. The record still predates the present converter and stands on the
+       open list.
+     - runs/two_conversions.md, once rerun
    * - An open item claimed that a binary offset DAC group drawn with m reads optimistic
        mismatch. The kit divides the spread by the square root of l·w·mult, so a group has
        the right spread for its total current.

@@ -8,39 +8,66 @@ The diagram is drawn by `scripts/plot_block_diagram.py`.
 
 ## Results
 
-Every figure below comes from the schematic (no layout is drawn yet), at the worst of the corners tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, 0 C, resistors and capacitors high) and ff_hot (ff, 1.9 V, 70 C, low). They are the figures of `signoff run signoff/ph_adc.toml`, run by `.ci/run` on a clean clone of commit 341a8a9, which ended SIGNOFF OPEN. The residual offset is the worst of the 40 mismatch samples at tt. The limits are the specification's.
+Every figure below is the worst of the corners tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, 0 C, resistors and capacitors high) and ff_hot (ff, 1.9 V, 70 C, low), from `signoff run signoff/ph_adc.toml` in `bash .ci/run` on a clean clone of commit 4ff5f06 with an empty HOME, which ended SIGNOFF OPEN. Both converters with their strings and tap multiplexer, and the reference DAC, are simulated from their extracted layout; the offset DAC, the integrators, the comparator, the bias and vcm blocks and the logic are simulated from the schematic. The conversion bench converts at 0.65 V and 1.15 V. The two mismatch rows are the worst of 40 samples at tt. The limits are the specification's.
 
 | Row | Limit | Worst figure | At |
 |---|---|---|---|
-| Conversion error, trims at zero (conversion_tt) | 2 mV at tt | 0.19 mV | tt |
-| Conversion error, trims at zero (conversion) | 5 mV | 0.26 mV | ss_cold |
-| Supply current (supply_current) | 50 uA at tt | 23.1 uA | tt |
-| Nonlinearity of the signal converter (linearity) | 0.5 mV | 0.035 mV | ff_hot |
-| Input-referred noise per conversion, estimate from .noise (noise) | 60 uV | 38.1 uV | ss_cold |
-| Gain change from 0 C to 70 C (gain_drift) | 0.2% | 0.028% | ff_hot |
-| Offset trim range, down and up | 16 mV | 22.0 mV, 22.2 mV | ss_cold, ff_hot |
-| Offset trim step | 0.5 mV | 0.350 mV | ff_hot |
-| Gain trim range, down and up | 3% | 3.63%, 3.98% | ff_hot |
-| Gain trim step | 0.1% | 0.063% | ss_cold |
-| Phase margin, converter loop | 55 deg | 63.4 deg | ss_cold |
-| Phase margin, integrator 1 | 55 deg | 105.8 deg | ff_hot |
-| Phase margin, integrator 2 | 55 deg | 74.0 deg | ff_hot |
-| Phase margin, dump buffer (a row of the project's own) | 55 deg | 81.8 deg | ss_cold |
-| Bias settling after a supply ramp (startup) | 100 us | 7.5 us | ss_cold |
-| Residual offset after trim (offset_after_trim) | 0.6 mV | 0.235 mV | tt, 40 samples |
-| Stretch: noise | 30 uV | 38.1 uV, not met | ss_cold |
-| Stretch: nonlinearity | 0.25 mV | 0.035 mV | ff_hot |
+| Conversion error, trims at zero, at 0.65 V and 1.15 V (conversion_tt) | at most 2 mV | 0.176 mV | tt |
+| Conversion error, trims at zero, at 0.65 V and 1.15 V (conversion) | at most 5 mV | 0.176 mV | tt |
+| Supply current (supply_current) | at most 50 uA | 23.3 uA | tt |
+| Nonlinearity of the signal converter, worst of gain codes -64, 0, +63 (linearity) | at most 0.5 mV | 0.0539 mV | ss_cold |
+| Input-referred noise per conversion, estimate from .noise (noise) | at most 60 uV | 26.9 uV | ss_cold |
+| Gain change from 0 C to 70 C (gain_drift) | at most 0.2% | 0.0292% | ss_cold |
+| Offset trim range down (offset_trim_down) | at least 16 mV | 22.3 mV | ss_cold |
+| Offset trim range up (offset_trim_up) | at least 16 mV | 22 mV | ss_cold |
+| Offset trim step (offset_trim_step) | at most 0.5 mV | 0.352 mV | ff_hot |
+| Gain trim range down (gain_trim_down) | at least 3% | 3.62% | ff_hot |
+| Gain trim range up (gain_trim_up) | at least 3% | 3.97% | ff_hot |
+| Gain trim step (gain_trim_step) | at most 0.1% | 0.0634% | ss_cold |
+| Phase margin, converter loop (stability_v2i) | at least 55 deg | 70.3 deg | tt |
+| Phase margin, integrator 1 (stability_integrator1) | at least 55 deg | 109 deg | ss_cold |
+| Phase margin, integrator 2 (stability_integrator2) | at least 55 deg | 73.5 deg | ff_hot |
+| Bias settling after a supply ramp (startup) | at most 100 us | 18.5 us | ss_cold |
+| Residual offset after trim, 40 samples at tt (offset_after_trim) | at most 0.6 mV | 0.321 mV | tt sample 30 |
+| Phase margin, dump buffer (stability_dump, a row of the project's own) | at least 55 deg | 102 deg | ff_hot |
+| Offset DAC zero movement over supply and temperature (offset_zero_drift, a row of the project's own) | at most 0.333 steps | 0.0918 steps | ss_cold |
+| Gain error before trim, 40 samples at tt (gain_error_before_trim, a row of the project's own) | at most 2.25% | 0.443% | tt sample 10 |
+| Stretch: noise (noise_stretch) | at most 30 uV | 26.9 uV | ss_cold |
+| Stretch: nonlinearity (linearity_stretch) | at most 0.25 mV | 0.0539 mV | ss_cold |
 
-The model, its agreement with the transistors, the decimator, the logic testbench and the logic's flow rows are not built yet, and stand on the open list in `signoff/pending` with every other open item.
+Every binding row also holds at the crossings of the specification's ranges on the drawn core (runs/crossings.md), where the gain trim step with each code held for 100 us was rerun at sf_cold only. The model, its agreement with the transistors, the decimator, the logic testbench and the logic's flow rows are not built yet, and stand on the open list in `signoff/pending` with every other open item, among them the CPU time of the whole-circuit run, which is 20 to 24 minutes on the drawn core (runs/cpu_time.md). That CI run took 68 minutes while other simulations shared the machine during its first 20 minutes.
+
+## The drawn core
+
+Both converters with their strings and tap multiplexer, and the reference DAC, are drawn in Magic, each leaf by one short Tcl script under `layout/` that places the kit's device generators and draws every wire itself. `make` builds them into `build/layout/`. Every bench of `signoff/ph_adc.toml` simulates their extraction (capacitance only). Each leaf is also signed off on its own in a configuration of kind analog, with zero DRC errors in the KLayout deck and in Magic's full rules, an LVS match, and one row on the leaf alone.
+
+| Leaf | Size (um) | Area (um2) | Matching | Row of its own, worst of three corners, extracted |
+|---|---|---|---|---|
+| v2i, placed twice | 487.6 x 140.1 | 68,295 | Pass and copy stacks interdigitated in a common centroid with dummies, the OTA pair and mirror A B B A with dummies | Copy ratio error 0.0055% (limit 0.2%) |
+| strings | 1371.9 x 64.2 | 88,047 | Signal and reference base units interleaved with dummies, the reference segments interleaved with the signal segments, the multiplexer as a regular array beside the taps | Tap ratio error 0.023% (limit 0.05%) |
+| dac | 503.8 x 539.7 | 271,899 | Diode, fixed and steered units with their resistors in a common-centroid array inside a ring of dummy units, the complement and bias units outside it | Unit ratio error 0.0013% (limit 0.5%) |
+
+The row figures come from `signoff run signoff/v2i.toml`, `signoff/strings.toml` and `signoff/dac.toml` in the CI run named above, and the areas from `make plots`, which draws these pictures with `scripts/plot_layout.py`:
+
+![v2i](doc/layout_v2i.png)
+
+![strings](doc/layout_strings.png)
+
+![dac](doc/layout_dac.png)
+
+The offset DAC, both integrators, the comparator, the bias block and the vcm block stay schematics, with estimated wire loads on the nets between leaves.
 
 ## Using the project
 
-You need the SKY130 PDK under `$PDK_ROOT` (sky130A), ngspice, xschem, Yosys with `read_slang`, Icarus Verilog, Python 3 with NumPy and pytest, and `signoff`, the project's sign-off tool. signoff's last line is its verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is on the open list in `signoff/pending`.
+You need the SKY130 PDK under `$PDK_ROOT` (sky130A), ngspice, xschem, Magic, Yosys with `read_slang`, Icarus Verilog, Python 3 with NumPy, pytest and the klayout module, and `signoff`, the project's sign-off tool. signoff's last line is its verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is on the open list in `signoff/pending`.
 
-Build the netlists and the logic, then sign off:
+Build the netlists, the logic and the layouts, then sign off the macro and each drawn leaf:
 
     make
     signoff run signoff/ph_adc.toml
+    signoff run signoff/v2i.toml
+    signoff run signoff/strings.toml
+    signoff run signoff/dac.toml
 
 Run the project's own tests:
 
@@ -50,7 +77,7 @@ While you work on one bench, run it at one corner:
 
     signoff sim signoff/ph_adc.toml conversion --corner tt
 
-Runs too long for CI are make targets, and their records are kept in `runs/` with the command that made them. `make two-conversions` runs two consecutive whole-circuit conversions, and `make plots` redraws the committed figures.
+Runs too long for CI are make targets, and their records are kept in `runs/` with the command that made them. `make crossings` runs each block's shortest benches at the crossings of the specification's ranges (slow and cold with low passives, fast and hot at low supply, fast and hot with high passives, and the skewed corners fs and sf at 1.7 V and 0 C) from `crossings/ph_adc_crossings.toml`. `make two-conversions` runs two consecutive whole-circuit conversions, and `make plots` redraws the committed figures.
 
 `bash .ci/run` installs what it needs, builds from source, runs the tests and signs off every configuration in `signoff/`, as CI does.
 
@@ -74,12 +101,14 @@ The decimator with its `code` and `valid` outputs is not built yet and is on the
 | Folder | Contents |
 |---|---|
 | xschem | Leaf cells as xschem schematics |
+| layout | Magic Tcl scripts of the drawn leaves |
 | spice | Front end, modulator and top level as SPICE subcircuits |
 | rtl | Sequencer and trim decoder in SystemVerilog, with the Yosys script |
 | benches | ngspice testbenches of the specification's rows |
 | phadc | Python measurements, the code decode and the ideal loop |
-| scripts | Netlist converter and plot scripts |
-| signoff | Sign-off configuration, locked limits and the open list |
+| scripts | Netlist converter, trim staircase generator and plot scripts |
+| signoff | Sign-off configurations of the macro and of each drawn leaf, the locked limits and the open list |
+| crossings | Configuration of the crossing corners, run by `make crossings` |
 | tests | Tests of the Python code, with their inputs in tests/cases |
 | runs | Records of runs too long for CI, each with the command that made it |
 | doc | Design review, design notes and figures |

@@ -6,3 +6,5 @@ Each file here records one run that is too long for CI, or a timing that the des
 |---|---|
 | cpu_time.md | CPU time of the whole-circuit conversion runs and of the whole sign-off run |
 | two_conversions.md | Two consecutive conversions on the transistors, for the period-0 steering of the DAC |
+| noise_attempts.md | The recorded attempts at the noise stretch row, with their sizes and figures |
+| crossings.md | Each block's shortest benches at the crossings of the specification's ranges (`make crossings`) |

@@ -1,5 +1,17 @@
 # CPU time of the whole-circuit conversion runs
 
+## Run on the drawn core
+
+Made by `bash .ci/run` on a clean clone of commit 4ff5f06, with an empty HOME, on 8 cores, while other simulations took up to five of them during the first run of each corner. v2i, strings and dac are simulated from their extraction, and the rest from the schematic. The conversion bench converts at 0.65 V and 1.15 V, with the whole-circuit tolerance and bench clock of commit 341a8a9.
+
+| Corner | Transient at 0.65 V, analysis time (s) | Transient at 1.15 V, analysis time (s) | Codes | Error (mV) |
+|---|---|---|---|---|
+| tt | 1396.5 | 1236.4 | 2067, 5632 | 0.176, 0.016 |
+| ss_cold | 1459.9 | 1334.0 | 2067, 5632 | 0.176, 0.016 |
+| ff_hot | 1306.6 | 1170.2 | 2067, 5632 | 0.176, 0.016 |
+
+One whole-circuit run takes 20 to 24 minutes on the drawn core under this load, against the 300 s that the plan allows. A first set of faster settings (the KLU solver, a relative tolerance of 1e-3 and fewer corners on the bench clock) gave, in one run at ff_hot, a decision register that disagreed with the comparator latch, so none of them is in the design, and the overrun stands on the open list.
+
 ## CI run
 
 Made by `bash .ci/run` on a clean clone of commit 341a8a9, with an empty HOME, on 8 cores. Figures are from the schematic. The whole CI run took 1246 s, of which `signoff run signoff/ph_adc.toml` took 1239 s.
