@@ -24,29 +24,15 @@ build/xschem/%.spice: xschem/%.sch
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 .PHONY: layout
 
-layout: build/layout/strings.gds
+LAYOUTS := $(basename $(notdir $(wildcard layout/*.tcl)))
 
-build/layout/strings.gds: layout/strings.tcl
+layout: $(LAYOUTS:%=build/layout/%.gds)
+
+build/layout/%.gds: layout/%.tcl
 	@mkdir -p build/layout
 	@rm -f $@
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/strings.tcl < /dev/null
-	@test -s $@ || { echo "magic wrote no layout for strings"; exit 1; }
-
-layout: build/layout/v2i.gds
-
-build/layout/v2i.gds: layout/v2i.tcl
-	@mkdir -p build/layout
-	@rm -f $@
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/v2i.tcl < /dev/null
-	@test -s $@ || { echo "magic wrote no layout for v2i"; exit 1; }
-
-layout: build/layout/dac.gds
-
-build/layout/dac.gds: layout/dac.tcl
-	@mkdir -p build/layout
-	@rm -f $@
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/dac.tcl < /dev/null
-	@test -s $@ || { echo "magic wrote no layout for dac"; exit 1; }
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/$*.tcl < /dev/null
+	@test -s $@ || { echo "magic wrote no layout for $*"; exit 1; }
 
 # Synthesize the logic and write it as kit cells
 logic: build/logic/ph_adc_logic.spice
