@@ -3,6 +3,8 @@ converter gain drift
 .include tap_decode.inc
 .include three_codes.inc
 
+.option klu
+
 .control
 save i(vmeter_sig_m64) i(vmeter_sig_z0) i(vmeter_sig_p63) i(vmeter_ref_m64) i(vmeter_ref_z0) i(vmeter_ref_p63)
 

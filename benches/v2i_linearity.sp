@@ -3,6 +3,8 @@ signal converter linearity
 .include tap_decode.inc
 .include three_codes.inc
 
+.option klu
+
 .control
 save i(vmeter_sig_m64) i(vmeter_sig_z0) i(vmeter_sig_p63) v(in_m64) v(in_z0) v(in_p63)
 

@@ -13,10 +13,11 @@ Counter miscounts in the whole-circuit transient
    counted correctly in Icarus and in ngspice with 1 ns steps. The kit flip-flops are
    mis-latched numerically when a single step spans the moment at which the clock buffer
    and the master latch switch. Steps of 1 ns everywhere cost five minutes for 20 us of
-   logic alone. The bench clock now has extra PWL corners every 0.1 ns around mid-swing
-   of each 5 ns edge, which forces short steps exactly there. The conversion measurement
-   fails the run when the integrator reset does not rise after exactly 127 decisions, so
-   a miscount cannot pass unnoticed.
+   logic alone. The bench clock first carried extra PWL corners every 0.1 ns around
+   mid-swing of each 5 ns edge, and now has 0.5 ns edges (see "Whole-circuit run four
+   times over its time" below). The conversion measurement fails the run when the
+   integrator reset does not rise after exactly 127 decisions, or when the decision
+   register disagrees with the comparator latch, so a miscount cannot pass unnoticed.
 
 A port that only renames another port
    The offset trim word was passed through the logic to the offset DAC. A SPICE
@@ -208,6 +209,51 @@ Fixed current lost to the signal meter
    closed signal switch, and the fixed ratio read 0.62% low at ff_hot. The bench now feeds sig
    from a 1.5 uA source of 10 Gohm, as the converter does, and subtracts its metered current.
    The figure is 0.0016% with wire resistance (dac_units, extracted).
+
+Simulation speed
+----------------
+
+Whole-circuit run four times over its time
+   On the drawn core one run took 1300 to 1460 s under CI load, against the 300 s that the
+   plan allows. A 100 us profile at ss_cold showed about 290 time points a period, 140 of
+   them inside the 3 ns of each clock edge, because every PWL corner of the bench clock
+   restarts the time step at a tenth of its size. Each Newton iteration spent about 5 ms
+   evaluating 1879 devices, 736 of them in the logic, beside 3584 extracted capacitors.
+   The clock now has 0.5 ns edges and no corners inside them, which leaves about 75 points
+   a period, the KLU solver takes a third off each iteration, and trtol is 50. A run at
+   ss_cold takes about 270 s with the machine otherwise idle, and every code at both ends of
+   the span equals that of a run at reltol 1e-5 and the default trtol, at all three corners.
+   A relative tolerance of 1e-3 would halve the time again, but read 2011 instead of 2067 at
+   0.65 V and ss_cold, because the integrators' charge is then kept only to about 1e-3.
+
+Trim staircase the last job to finish in CI
+   trim_range held each of 128 codes for 100 us in one transient at reltol 1e-6, which took
+   17 to 19 minutes a corner, and signoff started it after the 40 offset trim samples. The
+   staircase now runs as two transients side by side, code indices 0 to 64 and 64 to 127,
+   each from its own operating point, and phadc.trim_range reads the figures, each half
+   against its own code 0. At ss_cold it read a largest gain step of 0.0633% against
+   0.0634% from the single staircase, and each corner took about 8 minutes while six runs
+   shared the machine. The steering check at code 0 closes the lower half, whose last code
+   is code 0 already, so that both halves hold about 65 dwells.
+
+Pulse clock that dropped the end of some edges
+   With the clock as a pulse source, the code at 1.15 V and tt read 5629 against 5632 at
+   reltol 1e-5, and the comparator decided 0 with x2 127 mV above vcm. At 315, 1095 and
+   1255 us ngspice took no time point at the end of the 0.5 ns edge and stepped across the
+   whole edge, and a deck of one RC and one transistor lost the same corners. The clock is
+   now a PWL source whose every corner is written out by scripts/bench_clock.py.
+
+Device bypass that broke the DC sweeps
+   `.option bypass=1` halved the whole-circuit run, but changed its decisions from the
+   fourth period on, and the linearity bench read 58.9 mV instead of 0.054 mV. No bench
+   sets it.
+
+KLU in the AC and start-up benches
+   KLU read the same currents as the default solver in the linearity, gain drift and offset
+   trim benches (within 1e-9) in about three quarters of the time, but the loops bench
+   printed a converter margin of 0 degrees and a dump margin of 84 instead of 104, and the
+   start-up bench settled in 8.1 us instead of 18.5 us at ss_cold. Only the DC and
+   whole-circuit benches use it, and .noise never does.
 
 Measurements
 ------------

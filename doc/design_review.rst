@@ -144,13 +144,14 @@ that broke the project's own rules, and budgets.
        endpoint fit, trim step maxima) had no tests, so a swapped probe or sign would pass.
      - Moderate
      - Each measurement sits in a fragment that its bench and a known-answer deck both
-       include. The known-answer decks are built from bench-only sources.
+       include. The known-answer decks are built from bench-only sources. The trim ranges and
+       steps are read in Python (phadc.trim_range), whose tests give it known staircases.
      - make test
    * - The two-conversion record predated the converter change of the first landing.
      - Minor
-     - Not done yet. The record still predates the present converter and stands on the
-       open list.
-     - runs/two_conversions.md, once rerun
+     - Rerun at tt at pH 5 on the drawn core: both conversions give 4699 and start within
+       8 uV of each other.
+     - runs/two_conversions.md
    * - An open item claimed that a binary offset DAC group drawn with m reads optimistic
        mismatch. The kit divides the spread by the square root of l·w·mult, so a group has
        the right spread for its total current.
@@ -160,8 +161,14 @@ that broke the project's own rules, and budgets.
    * - One whole-circuit run took 560 to 620 s on one thread, which leaves no room in CI for
        the model bench's two transistor runs a corner.
      - Serious
-     - Not fixed yet. trim_range's offset sweep is a transient staircase, but the
-       whole-circuit run keeps its tolerance and clock, and stands on the open list.
+     - The time went to the clock edges (140 of 290 points a period, forced by PWL corners)
+       and to device evaluation (5 ms an iteration). The bench clock has 0.5 ns edges with
+       every corner written out, and the whole-circuit decks use KLU at reltol 1e-4 and trtol
+       50. One run at ss_cold takes 272 s at 0.65 V and 295 s at 1.15 V alone on the machine,
+       with codes equal to a reference run at reltol 1e-5 at every corner. Under CI's full
+       load it takes 440 to 500 s, and the 200 s aim is not met (open list). trim_range's
+       offset sweep is a transient staircase, and the staircase runs as two halves side by
+       side.
      - runs/cpu_time.md and the times that CI prints
    * - The noise stretch row needed the DAC and converter sizes before they are drawn.
      - Moderate
@@ -196,7 +203,9 @@ Review of the revised plan
        last, so CI would take about 28 minutes.
      - Serious
      - Budget CI by its job queue, aim at 200 s a whole-circuit run, keep every planted
-       fault on a block bench, and sign off the leaf configurations alongside.
+       fault on a block bench, and sign off the leaf configurations alongside. The macro's
+       sign-off takes all eight cores, the leaves run one at a time beside it, and the two
+       longest jobs (conversion and trim_range) were shortened. CI_RESULT
      - runs/cpu_time.md and the times that CI prints
    * - A crossing at another process or passive corner cannot be an `at` row, and a corner
        added to the main configuration runs every row there.

@@ -107,7 +107,7 @@ def deck(bench, body):
     return f"""offset trim at DC
 {bench.includes()}
 * The steps sought are some 1e-4 of the currents, far below the default tolerance.
-.options reltol=1e-6 abstol=1e-15
+.options klu reltol=1e-6 abstol=1e-15
 
 * Supply and bias
 vdd vdd 0 {{vdd}}

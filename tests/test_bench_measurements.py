@@ -118,29 +118,3 @@ def test_settling_times_exponential_currents(tmp_path):
     assert figures["settle_us_fast"][2] == 150
     assert figures["settle_us"][2:] == [150, 150, 150]
     assert "vector settle_current_absent is not available" in output
-
-
-def test_steps_read_ranges_and_the_largest_step(tmp_path):
-    output, figures = run_deck("steps_staircase.sp", tmp_path)
-    clean(output.split("steps: steps_offset has")[0])
-
-    # Offset-like, up at code +63
-    assert figures["offset_down_mv"] == [pytest.approx(22.0, abs=1e-6)]
-    assert figures["offset_up_mv"] == [pytest.approx(23.0, abs=1e-6)]
-    assert figures["offset_step_mv"] == [pytest.approx(0.9, abs=1e-6)]
-    assert figures["offset_zero_mv"] == [pytest.approx(0.95, abs=1e-6)]
-    assert "steps_offset changes most into code -26" in output
-
-    # Gain-like, up at code -64
-    assert figures["gain_up_pct"] == [pytest.approx(3.83387, rel=1e-4)]
-    assert figures["gain_down_pct"] == [pytest.approx(3.86382, rel=1e-4)]
-    assert figures["gain_step_pct"] == [pytest.approx(0.152968, rel=1e-4)]
-    assert "steps_gain changes most into code 36" in output
-
-    # The larger of two steps wins in either order
-    assert figures["early_step_mv"] == [pytest.approx(0.9, abs=1e-6)]
-    assert figures["late_step_mv"] == [pytest.approx(0.9, abs=1e-6)]
-
-    # Samples spaced other than by the dwell give no figures
-    assert "short_step_mv" not in figures
-    assert "steps_offset has 130 samples" in output

@@ -1,8 +1,4 @@
-ph_adc trim range and steps
-.include held_modulator.inc
-.include tap_decode.inc
-.include trim_range/trim_decode.inc
-.include trim_range/index.inc
+* Trim range converters
 
 * Supply, inputs at both ends of the span and bench reference
 vsupply supply 0 {vdd}
@@ -55,59 +51,3 @@ vmeter_ref_high ref_out_high dac_iref_high 0
 vmeter_dac_sum_high dac_sum_high sum_high 0
 vmeter_offset_high offset_sum_high sum_high 0
 vmeter_dac_dump_high dac_dump_high dump_high 0
-
-.control
-save i(vmeter_sig_low) i(vmeter_ref_low) i(vmeter_sig_high) i(vmeter_ref_high) i(vmeter_offset_high)
-+ i(vmeter_dac_sum_high) i(vmeter_dac_dump_high)
-
-* Step through every code in one transient
-* A DC sweep would solve every code from scratch with gmin stepping under the compatibility mode,
-* some ten minutes a corner. Each code settles for 98 us. The converter loop crosses over near 13 kHz
-* at ss_cold, and the charge that the multiplexer's selects inject at a group boundary took longer than
-* an 18 us dwell to settle, so the steps there read up to five times too large.
-* Tighten the tolerances far below the default, because a gain step is 0.06% and an offset step
-* 0.58 nA. At reltol 1e-5 one offset step read twice its size.
-option reltol=1e-6 abstol=1e-15 itl4=50
-tran 100u 13000u
-option reltol=1e-3 abstol=1e-12 itl4=10
-
-* Take each gain as the signal slope over the span times 1.2 V over its converter's reference
-let steps_gain = 1.2*(i(vmeter_sig_high)/i(vmeter_ref_high) - i(vmeter_sig_low)/i(vmeter_ref_low))/0.5
-
-* Refer the offset DAC's current to the input as its share of the reference current times 1.2 V
-let steps_offset = 1200*i(vmeter_offset_high)/i(vmeter_ref_high)
-set steps_count = 128
-set steps_dwell = 100e-6
-set steps_vector = steps_gain
-set steps_relative = 1
-set steps_prefix = gain
-set steps_unit = pct
-.endc
-.include measure/steps.inc
-
-.control
-set steps_vector = steps_offset
-set steps_relative = 0
-set steps_prefix = offset
-set steps_unit = mv
-.endc
-.include measure/steps.inc
-
-.control
-
-* Compare the steered current into sum and into dump at code 0
-* While d = 0 the dump pin carries the steered group alone, and while d = 1 it carries the
-* complement group that keeps the dump load constant. Both are read at the end of a dwell.
-linearize i(vmeter_dac_sum_high) i(vmeter_dac_dump_high) i(vmeter_ref_high)
-let into_sum = i(vmeter_dac_sum_high)[130] - i(vmeter_dac_sum_high)[129]
-let into_dump = i(vmeter_dac_dump_high)[129]
-let steer_error_pct = abs(into_sum/into_dump - 1)*100
-let steer_ua = abs(into_dump)*1e6
-let dump_step_pct = abs(i(vmeter_dac_dump_high)[130]/i(vmeter_dac_dump_high)[129] - 1)*100
-let iref_ua = i(vmeter_ref_high)[129]*1e6
-echo "steer_error_pct = $&steer_error_pct"
-echo "steer_ua = $&steer_ua"
-echo "dump_step_pct = $&dump_step_pct"
-echo "iref_ua = $&iref_ua"
-.endc
-.end

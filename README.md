@@ -106,7 +106,7 @@ The decimator with its `code` and `valid` outputs is not built yet and is on the
 | rtl | Sequencer and trim decoder in SystemVerilog, with the Yosys script |
 | benches | ngspice testbenches of the specification's rows |
 | phadc | Python measurements, the code decode and the ideal loop |
-| scripts | Netlist converter, trim staircase generator and plot scripts |
+| scripts | Netlist converter, bench clock generator and plot scripts |
 | signoff | Sign-off configurations of the macro and of each drawn leaf, the locked limits and the open list |
 | crossings | Configuration of the crossing corners, run by `make crossings` |
 | tests | Tests of the Python code, with their inputs in tests/cases |

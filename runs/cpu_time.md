@@ -1,5 +1,44 @@
 # CPU time of the whole-circuit conversion runs
 
+## Where the time went, and the settings that replaced the first cut
+
+A profiling deck (the conversion bench cut to 0.65 V and 100 us) was written by `signoff sim` at ss_cold on the drawn core of commit 916697c, and its run.sp was then run by ngspice with only the option line or the clock source changed. Three to nine such runs shared the 8 cores, so times compare only within one group of rows. Decisions are the register's first nine periods, R while in reset.
+
+| Run | Solver and tolerances | Clock | Analysis time for 100 us (s) | Accepted time points | Newton iterations | Decisions |
+|---|---|---|---|---|---|---|
+| A | default solver, reltol 1e-4 | 5 ns edges, PWL corners every 0.1 ns (as committed) | 147.9 | 2924 | 12945 | RR0100010 |
+| B | KLU, reltol 1e-4 | as committed | 95.3 | 2924 | 12954 | RR0100010 |
+| C | KLU, reltol 1e-3 | as committed | 78.7 | 2414 | 9802 | RR0100010 |
+| F | KLU, reltol 1e-3 | pulse, 5 ns edges, no corners | 41.4 | 506 | 5252 | RRRRRRRRR (never left reset) |
+| G | KLU, reltol 1e-3 | pulse, 0.5 ns edges | 45.8 | 718 | 5711 | RR0100010 |
+| P | KLU, reltol 1e-3, bypass=1 | pulse, 0.5 ns edges | 17.0 | 702 | 5027 | RR0000011 |
+| W1 | KLU, reltol 1e-4 | pulse, 0.5 ns edges | 66.6 | 1381 | 9736 | RR0100010 |
+| W2 | KLU, reltol 1e-4, trtol 20 | pulse, 0.5 ns edges | 56.3 | 945 | 7398 | RR0100010 |
+| W4 | KLU, reltol 1e-4, trtol 50 | pulse, 0.5 ns edges | 50.4 | 768 | 6351 | RR0100010 |
+
+In run A about 290 time points fall in each period, 140 of them within the 3 ns of the two edges, because each of the clock's PWL corners restarts the step at a tenth of its size. Each Newton iteration takes about 5 ms, nearly all of it device evaluation: the deck holds 1879 devices (736 in the logic, 516 in the strings, 322 in the drawn DAC with its dummies) and 3584 extracted capacitors. The operating point costs about 15 s of dynamic gmin stepping with the default solver.
+
+Three settings were dropped. Device bypass (run P) changed the decisions from the fourth period on and broke the linearity bench (58.9 mV instead of 0.054 mV). A pulse clock lost the corner at the end of some edges (275, 315, 1095 and 1255 us, found again in a deck of one RC and one transistor), so that one step spanned the whole edge, and the comparator decided against its input there (0 with x2 127 mV above vcm at 315 us): with trtol 50 or 20 the code at 1.15 V read 5629 at tt against 5632. A relative tolerance of 1e-3 keeps the integrators' charge only to about 1e-3: with the PWL clock below it read 2066, 2011 and 2079 at 0.65 V at tt, ss_cold and ff_hot.
+
+## Whole-circuit runs with the settings now committed
+
+benches/whole_circuit.inc now runs KLU at reltol 1e-4 and trtol 50, with a PWL clock of 0.5 ns edges whose every corner is written out by scripts/bench_clock.py. The reference runs set `--at tolerance=1e-5 --at truncation=7` (reltol 1e-5, default trtol). Both were made with `signoff sim signoff/ph_adc.toml conversion --corner tt,ss_cold,ff_hot -j 3` on the working tree that followed commit 916697c, with v2i, strings and dac extracted, while 7 to 10 runs shared the 8 cores.
+
+| Corner | Codes, committed settings | Analysis time a run (s) | Codes, reference | Analysis time a run (s) |
+|---|---|---|---|---|
+| tt | 2067, 5632 | 439, 503 | 2067, 5632 | 1354, 1011 |
+| ss_cold | 2067, 5632 | 441, 468 | 2067, 5632 | 1441, 1143 |
+| ff_hot | 2067, 5632 | 416, 444 | 2067, 5632 | 1328, 1016 |
+
+The codes equal the reference at every corner and at both ends of the span, and equal those of the first-cut settings in the CI run on the drawn core below.
+
+Alone on the machine (`signoff sim signoff/ph_adc.toml conversion --corner ss_cold -j 1`, same tree), one run at ss_cold took 272 s at 0.65 V and 295 s at 1.15 V, against the 300 s that the plan allows and the 200 s that it aims at.
+
+## trim_range as two runs side by side
+
+Made with `signoff sim signoff/ph_adc.toml trim_range --corner tt,ss_cold,ff_hot -j 3` on the same tree, with v2i, strings and dac extracted: each corner's two halves (code indices 0 to 64 with the steering check, and 64 to 127) ran side by side, six ngspice runs on the 8 cores. Each corner took about 8 minutes, against 17 to 19 minutes for the single staircase in the CI run on the drawn core below. The figures agree with that run: the largest gain step is 0.0625%, 0.0633% and 0.0620% at tt, ss_cold and ff_hot, and the largest offset step 0.350 to 0.351 mV.
+
+
 ## Run on the drawn core
 
 Made by `bash .ci/run` on a clean clone of commit 4ff5f06, with an empty HOME, on 8 cores, while other simulations took up to five of them during the first run of each corner. v2i, strings and dac are simulated from their extraction, and the rest from the schematic. The conversion bench converts at 0.65 V and 1.15 V, with the whole-circuit tolerance and bench clock of commit 341a8a9.

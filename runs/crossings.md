@@ -59,4 +59,15 @@ Made with the same command on commit bfdc25a, where v2i, strings and dac are dra
 
 The gain trim step failed at every crossing. DC operating points of the same deck at ss_cold, on the extraction, give steps of 0.056% to 0.066% between every pair of neighbouring codes tried (codes -64 to -62, -8 to +1, +54 to +63), a range of 4.03% down and 3.67% up. The staircase read the first 20 codes with steps of 0.039% to 0.083% at 60 us a code and 0.062% to 0.063% at 100 us a code, against up to 0.5% at 20 us. The selects that change at a group boundary of the multiplexer inject charge that the converter loop, now crossing over near 13 kHz at ss_cold, did not settle within 18 us. The bench now holds each code for 100 us.
 
-With 100 us a code (`signoff sim crossings/ph_adc_crossings.toml trim_range --corner sf_cold,ss_cold,tt,ff_hot -j 4`, on the drawn core, 17.4 minutes), the largest gain step is 0.0627% at sf_cold, and 0.0634%, 0.0625% and 0.0620% at ss_cold, tt and ff_hot. The gain range at sf_cold is 3.65% down and 4.01% up, and the offset step 0.350 mV. The other four crossings were not rerun with the longer dwell.
+With 100 us a code (`signoff sim crossings/ph_adc_crossings.toml trim_range --corner sf_cold,ss_cold,tt,ff_hot -j 4`, on the drawn core, 17.4 minutes), the largest gain step is 0.0627% at sf_cold, and 0.0634%, 0.0625% and 0.0620% at ss_cold, tt and ff_hot. The gain range at sf_cold is 3.65% down and 4.01% up, and the offset step 0.350 mV. The other four crossings were then rerun with the same dwell:
+
+`signoff sim crossings/ph_adc_crossings.toml trim_range --corner ss_cold_low,ff_hot_low_vdd,ff_hot_high,fs_cold -j 4 --out build/crossings_trim`, on the working tree that followed commit 916697c (the bench is unchanged from that commit), with v2i, strings and dac extracted. It took about 24 minutes on 4 cores while other simulations shared the machine.
+
+| Row | Limit | ss_cold_low | ff_hot_low_vdd | ff_hot_high | fs_cold |
+|---|---|---|---|---|---|
+| offset trim down / up (mV) | 16 | 22.32 / 21.97 | 22.39 / 22.00 | 22.46 / 22.00 | 22.34 / 21.99 |
+| offset trim step (mV) | 0.5 | 0.350 | 0.350 | 0.351 | 0.350 |
+| gain trim down / up (%) | 3 | 3.69 / 4.05 | 3.63 / 3.98 | 3.61 / 3.95 | 3.65 / 4.01 |
+| gain trim step (%), 100 us a code | 0.1 | 0.0633 | 0.0622 | 0.0617 | 0.0631 |
+
+Every trim row now holds at all five crossings on the drawn core.
