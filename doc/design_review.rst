@@ -205,7 +205,9 @@ Review of the revised plan
      - Budget CI by its job queue, aim at 200 s a whole-circuit run, keep every planted
        fault on a block bench, and sign off the leaf configurations alongside. The macro's
        sign-off takes all eight cores, the leaves run one at a time beside it, and the two
-       longest jobs (conversion and trim_range) were shortened. CI_RESULT
+       longest jobs (conversion and trim_range) were shortened. CI took 1521 s on a clean
+       clone of commit 0b1d0ad, 21 s over 25 minutes, and the loops bench, which the planted
+       fault reruns last, now opens its three sections side by side.
      - runs/cpu_time.md and the times that CI prints
    * - A crossing at another process or passive corner cannot be an `at` row, and a corner
        added to the main configuration runs every row there.

@@ -8,7 +8,7 @@ The diagram is drawn by `scripts/plot_block_diagram.py`.
 
 ## Results
 
-Every figure below is the worst of the corners tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, 0 C, resistors and capacitors high) and ff_hot (ff, 1.9 V, 70 C, low), from `signoff run signoff/ph_adc.toml` in `bash .ci/run` on a clean clone of commit 4ff5f06 with an empty HOME, which ended SIGNOFF OPEN. Both converters with their strings and tap multiplexer, and the reference DAC, are simulated from their extracted layout; the offset DAC, the integrators, the comparator, the bias and vcm blocks and the logic are simulated from the schematic. The conversion bench converts at 0.65 V and 1.15 V. The two mismatch rows are the worst of 40 samples at tt. The limits are the specification's.
+Every figure below is the worst of the corners tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, 0 C, resistors and capacitors high) and ff_hot (ff, 1.9 V, 70 C, low), from `signoff run signoff/ph_adc.toml` in `bash .ci/run` on a clean clone of commit 0b1d0ad with an empty HOME, which ended SIGNOFF OPEN. Both converters with their strings and tap multiplexer, and the reference DAC, are simulated from their extracted layout; the offset DAC, the integrators, the comparator, the bias and vcm blocks and the logic are simulated from the schematic. The conversion bench converts at 0.65 V and 1.15 V. The two mismatch rows are the worst of 40 samples at tt. The limits are the specification's.
 
 | Row | Limit | Worst figure | At |
 |---|---|---|---|
@@ -20,10 +20,10 @@ Every figure below is the worst of the corners tt (1.8 V, 27 C), ss_cold (ss, 1.
 | Gain change from 0 C to 70 C (gain_drift) | at most 0.2% | 0.0292% | ss_cold |
 | Offset trim range down (offset_trim_down) | at least 16 mV | 22.3 mV | ss_cold |
 | Offset trim range up (offset_trim_up) | at least 16 mV | 22 mV | ss_cold |
-| Offset trim step (offset_trim_step) | at most 0.5 mV | 0.352 mV | ff_hot |
+| Offset trim step (offset_trim_step) | at most 0.5 mV | 0.351 mV | ff_hot |
 | Gain trim range down (gain_trim_down) | at least 3% | 3.62% | ff_hot |
 | Gain trim range up (gain_trim_up) | at least 3% | 3.97% | ff_hot |
-| Gain trim step (gain_trim_step) | at most 0.1% | 0.0634% | ss_cold |
+| Gain trim step (gain_trim_step) | at most 0.1% | 0.0633% | ss_cold |
 | Phase margin, converter loop (stability_v2i) | at least 55 deg | 70.3 deg | tt |
 | Phase margin, integrator 1 (stability_integrator1) | at least 55 deg | 109 deg | ss_cold |
 | Phase margin, integrator 2 (stability_integrator2) | at least 55 deg | 73.5 deg | ff_hot |
@@ -35,7 +35,7 @@ Every figure below is the worst of the corners tt (1.8 V, 27 C), ss_cold (ss, 1.
 | Stretch: noise (noise_stretch) | at most 30 uV | 26.9 uV | ss_cold |
 | Stretch: nonlinearity (linearity_stretch) | at most 0.25 mV | 0.0539 mV | ss_cold |
 
-Every binding row also holds at the crossings of the specification's ranges on the drawn core (runs/crossings.md), where the gain trim step with each code held for 100 us was rerun at sf_cold only. The model, its agreement with the transistors, the decimator, the logic testbench and the logic's flow rows are not built yet, and stand on the open list in `signoff/pending` with every other open item, among them the CPU time of the whole-circuit run, which is 20 to 24 minutes on the drawn core (runs/cpu_time.md). That CI run took 68 minutes while other simulations shared the machine during its first 20 minutes.
+Every binding row also holds at the crossings of the specification's ranges on the drawn core (runs/crossings.md). The model, its agreement with the transistors, the decimator, the logic testbench and the logic's flow rows are not built yet, and stand on the open list in `signoff/pending` with every other open item. One whole-circuit run at ss_cold takes 272 s at 0.65 V and 295 s at 1.15 V alone on the machine, within the 300 s limit of the plan but over its 200 s aim, and its codes equal those of a run at reltol 1e-5 at every corner (runs/cpu_time.md). That CI run took 1521 s, 21 s over the 25 minutes aimed at; the loop bench was then split into three runs side by side to shorten the planted fault's rerun at the end.
 
 ## The drawn core
 

@@ -34,6 +34,12 @@ The codes equal the reference at every corner and at both ends of the span, and 
 
 Alone on the machine (`signoff sim signoff/ph_adc.toml conversion --corner ss_cold -j 1`, same tree), one run at ss_cold took 272 s at 0.65 V and 295 s at 1.15 V, against the 300 s that the plan allows and the 200 s that it aims at.
 
+## CI runs with these settings
+
+Made by `bash .ci/run` on a clean clone of commit 0b1d0ad, with an empty HOME and the shared folder beside it, on 8 cores. It exited 0 in 1521 s, of which `signoff run -j 8 signoff/ph_adc.toml` took 1511 s (SIGNOFF OPEN, only the model and logic rows open) and the three leaves ran beside it (35, 36 and 27 s, each SIGNOFF PASS). The conversion jobs took 605 to 635 s for both inputs, trim_range 555 to 597 s, and the planted integrator fault's rerun of the loops bench at the end 195 s. The 25 minutes aimed at were missed by 21 s.
+
+The loops bench then became a command bench that opens its converter, integrator and dump sections as three runs side by side (commit da83430). In `signoff run signoff/ph_adc.toml --only faults -j 8` on that commit, which also reran every bench unfaulted, the fault's rerun took 96 s, and the unfaulted benches 22.3 minutes, with the same margins as before.
+
 ## trim_range as two runs side by side
 
 Made with `signoff sim signoff/ph_adc.toml trim_range --corner tt,ss_cold,ff_hot -j 3` on the same tree, with v2i, strings and dac extracted: each corner's two halves (code indices 0 to 64 with the steering check, and 64 to 127) ran side by side, six ngspice runs on the 8 cores. Each corner took about 8 minutes, against 17 to 19 minutes for the single staircase in the CI run on the drawn core below. The figures agree with that run: the largest gain step is 0.0625%, 0.0633% and 0.0620% at tt, ss_cold and ff_hot, and the largest offset step 0.350 to 0.351 mV.
