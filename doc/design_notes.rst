@@ -236,6 +236,18 @@ Trim staircase the last job to finish in CI
    shared the machine. The steering check at code 0 closes the lower half, whose last code
    is code 0 already, so that both halves hold about 65 dwells.
 
+Trim staircase still alone at the end of the sign-off
+   In a sign-off of the whole macro alone on the machine, every other job had ended 956 s
+   in, and the six trim_range runs then ran on to 1159 s with two of the eight cores idle.
+   The staircase now runs as four transients side by side (code indices 0 to 32, 32 to 64
+   with the steering check, 64 to 96 and 96 to 127). Neighbouring runs share one code, so
+   every step lies inside one run; a run that holds code 0 refers its gains to it, and one
+   that does not refers them to the code that it shares with its neighbour nearer code 0.
+   At tt alone on the machine a corner took 3.3 minutes (11.8 CPU minutes) instead of 5.6,
+   with the same ranges and largest steps. The steering check, which now follows 33 dwells
+   instead of 65, read the dump current's change at 0.0057% instead of 0.088%; it gates no
+   row.
+
 Pulse clock that dropped the end of some edges
    With the clock as a pulse source, the code at 1.15 V and tt read 5629 against 5632 at
    reltol 1e-5, and the comparator decided 0 with x2 127 mV above vcm. At 315, 1095 and
@@ -254,6 +266,19 @@ KLU in the AC and start-up benches
    printed a converter margin of 0 degrees and a dump margin of 84 instead of 104, and the
    start-up bench settled in 8.1 us instead of 18.5 us at ss_cold. Only the DC and
    whole-circuit benches use it, and .noise never does.
+
+DC points that each need gmin stepping
+   Every point of a DC sweep through a converter starts dynamic gmin stepping, even a
+   point 10 nV away from the one before, so each point costs 400 to 1100 Newton
+   iterations: about 2.5 s in the offset trim deck, whose 22 points a sample make it 45 s.
+   The smallest deck found that does it is one pass stack alone: four series pfets of
+   120/20 um and the 20/1 um cascode, gates from sources at the converter's operating
+   point, into 600 kohm. Two stacked pfets with the cascode, or all four without it,
+   converge directly in a few iterations. Raising itl1 or itl2 to 20000, reltol, abstol,
+   vntol, nodedamping, rshunt, gshunt, the pivot settings, the solver and the
+   compatibility mode left it unchanged; gmin changed it erratically (1e-13 converged
+   directly, 1e-15, 1e-12 and 1e-11 did not, and in the offset trim deck none did). The
+   cause stays open.
 
 Measurements
 ------------

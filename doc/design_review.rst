@@ -167,8 +167,8 @@ that broke the project's own rules, and budgets.
        50. One run at ss_cold takes 272 s at 0.65 V and 295 s at 1.15 V alone on the machine,
        with codes equal to a reference run at reltol 1e-5 at every corner. Under CI's full
        load it takes 440 to 500 s, and the 200 s aim is not met (open list). trim_range's
-       offset sweep is a transient staircase, and the staircase runs as two halves side by
-       side.
+       offset sweep is a transient staircase, and the staircase runs as four runs of codes
+       side by side.
      - runs/cpu_time.md and the times that CI prints
    * - The noise stretch row needed the DAC and converter sizes before they are drawn.
      - Moderate
@@ -205,9 +205,10 @@ Review of the revised plan
      - Budget CI by its job queue, aim at 200 s a whole-circuit run, keep every planted
        fault on a block bench, and sign off the leaf configurations alongside. The macro's
        sign-off takes all eight cores, the leaves run one at a time beside it, and the two
-       longest jobs (conversion and trim_range) were shortened. CI took 1521 s on a clean
-       clone of commit 0b1d0ad, 21 s over 25 minutes, and the loops bench, which the planted
-       fault reruns last, now opens its three sections side by side.
+       longest jobs (conversion and trim_range) were shortened, and the loops bench, which
+       the planted fault reruns last, opens its three sections side by side. CI took 1521 s
+       on a clean clone of commit 0b1d0ad, 1486 s on one of commit da83430 and 1621 s on one
+       of commit 7eb1e39, so 25 minutes is not yet held with a margin (open list).
      - runs/cpu_time.md and the times that CI prints
    * - A crossing at another process or passive corner cannot be an `at` row, and a corner
        added to the main configuration runs every row there.

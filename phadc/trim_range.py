@@ -12,6 +12,11 @@ DWELL_US = 100
 RAMP_US = 2
 SPAN_V = 0.5
 REFERENCE_V = 1.2
+# Runs of code indices, each its own transient from its own operating point. Neighbours share an
+# index, so that every step lies inside one run, and the run that ends at code 0 closes with the
+# steering check.
+PARTS = ((0, 32), (32, MIDDLE), (MIDDLE, 96), (96, CODES - 1))
+STEERED = 1
 COLUMNS = ("sig_low", "ref_low", "sig_high", "ref_high", "offset_high", "dac_sum_high", "dac_dump_high")
 
 
@@ -61,7 +66,7 @@ def staircase(first, last, dwell_us=DWELL_US, steering=False):
 
 
 def deck(bench, name, first, last, steering):
-    """One half of the staircase, sampled at the end of every dwell."""
+    """One run of the staircase, sampled at the end of every dwell."""
     sources, dwells = staircase(first, last, steering=steering)
     benches = spice_run.ROOT / "benches"
     return f"""ph_adc trim range, code indices {first} to {last}
@@ -145,28 +150,43 @@ def largest(changes):
     return changes[index], index - MIDDLE
 
 
-def figures(low, high):
-    """Trim figures from the rows of the lower half (indices 0 to 64) and the upper (64 to 127).
+def nearness(part):
+    """Distance from a run of indices to code 0 (index MIDDLE), zero when it holds it."""
+    first, last = part
+    return 0 if first <= MIDDLE <= last else min(abs(first - MIDDLE), abs(last - MIDDLE))
 
-    Each half refers its gains to its own code 0 (index 64), and steps are taken between
-    neighbours of one run only.
+
+def figures(parts):
+    """Trim figures from the rows of each run of PARTS, in that order.
+
+    Each run starts from its own operating point, so a gain is only ever read as a ratio within
+    one run: a run that holds code 0 (index MIDDLE) refers its gains to it, and one that does not
+    refers them to the index that it shares with its neighbour nearer code 0, whose level is known
+    by then. Steps are taken between neighbours of one run only.
     """
-    if len(low) != MIDDLE + 1 or len(high) != CODES - MIDDLE:
-        raise TrimRangeError(f"{len(low)} and {len(high)} codes where {MIDDLE + 1} and {CODES - MIDDLE} were expected")
-    halves = [(range(0, MIDDLE + 1), low), (range(MIDDLE, CODES), high)]
+    if len(parts) != len(PARTS):
+        raise TrimRangeError(f"{len(parts)} runs of codes where {len(PARTS)} were expected")
+    for rows, (first, last) in zip(parts, PARTS):
+        if len(rows) != last - first + 1:
+            raise TrimRangeError(f"{len(rows)} codes from index {first} to {last}, where "
+                                 f"{last - first + 1} were expected")
     gain_levels, offsets, gain_steps, offset_steps = {}, {}, {}, {}
-    for indices, rows in halves:
-        zero = gain(rows[MIDDLE - indices[0]])
-        if not zero > 0:
-            raise TrimRangeError(f"the gain at code 0 is {zero:.4g}")
-        for position, index in enumerate(indices):
+    for number in sorted(range(len(PARTS)), key=lambda number: nearness(PARTS[number])):
+        (first, last), rows = PARTS[number], parts[number]
+        anchor = MIDDLE if first <= MIDDLE <= last else (first if first > MIDDLE else last)
+        if anchor not in gain_levels and anchor != MIDDLE:
+            raise TrimRangeError(f"the run from index {first} to {last} shares no index with a run nearer code 0")
+        known = gain_levels.get(anchor, 0.0)
+        reference = gain(rows[anchor - first])
+        if not reference > 0:
+            raise TrimRangeError(f"the gain at index {anchor} is {reference:.4g}")
+        for position, index in enumerate(range(first, last + 1)):
             value = gain(rows[position])
-            gain_levels.setdefault(index, 100 * (value / zero - 1))
+            gain_levels.setdefault(index, 100 * ((value / reference) * (1 + known / 100) - 1))
             offsets.setdefault(index, offset_mv(rows[position]))
             if position:
                 gain_steps[index] = 100 * abs(value / gain(rows[position - 1]) - 1)
                 offset_steps[index] = abs(offset_mv(rows[position]) - offset_mv(rows[position - 1]))
-    offsets[MIDDLE] = offset_mv(high[0])
     gain_down, gain_up = ranges(gain_levels)
     offset_down, offset_up = ranges(offsets)
     gain_step, gain_where = largest(gain_steps)
@@ -178,11 +198,13 @@ def figures(low, high):
     }, gain_where, offset_where
 
 
-def steering(low):
-    """Steered current into sum against into dump at code 0, from the two dwells after the staircase."""
-    if len(low) != MIDDLE + 2:
-        raise TrimRangeError(f"{len(low)} dwells in the lower half where {MIDDLE + 2} were expected")
-    held, raised = low[-2], low[-1]
+def steering(rows):
+    """Steered current into sum against into dump at code 0, from the two dwells after the run that ends there."""
+    first, last = PARTS[STEERED]
+    if len(rows) != last - first + 2:
+        raise TrimRangeError(f"{len(rows)} dwells in the run that ends at code 0, where {last - first + 2} "
+                             "were expected")
+    held, raised = rows[-2], rows[-1]
     into_sum = raised["dac_sum_high"] - held["dac_sum_high"]
     into_dump = held["dac_dump_high"]
     if into_dump == 0:
@@ -195,7 +217,7 @@ def steering(low):
     }
 
 
-def run_half(bench, name, first, last, steering_check):
+def run_part(bench, name, first, last, steering_check):
     text = deck(bench, name, first, last, steering_check)
     _, dwells = staircase(first, last, steering=steering_check)
     spice_run.run(bench.folder, name, text)
@@ -205,18 +227,20 @@ def run_half(bench, name, first, last, steering_check):
 def main():
     try:
         bench = spice_run.Bench()
-        print(f"trim_range: corner {bench.corner}, code indices 0 to {MIDDLE} and {MIDDLE} to {CODES - 1} "
-              f"as two runs side by side, {DWELL_US} us a code", flush=True)
+        print(f"trim_range: corner {bench.corner}, code indices "
+              + ", ".join(f"{first} to {last}" for first, last in PARTS)
+              + f" as {len(PARTS)} runs side by side, {DWELL_US} us a code", flush=True)
 
-        # Run both halves of the staircase at once
-        with ThreadPoolExecutor(max_workers=2) as pool:
-            lower = pool.submit(run_half, bench, "trim_lower", 0, MIDDLE, True)
-            upper = pool.submit(run_half, bench, "trim_upper", MIDDLE, CODES - 1, False)
-            low, high = lower.result(), upper.result()
+        # Run every part of the staircase at once
+        with ThreadPoolExecutor(max_workers=len(PARTS)) as pool:
+            runs = [pool.submit(run_part, bench, f"trim_{first}_{last}", first, last, number == STEERED)
+                    for number, (first, last) in enumerate(PARTS)]
+            parts = [run.result() for run in runs]
 
         # Read the ranges, the largest steps and the steering at code 0
-        found, gain_where, offset_where = figures(low[:MIDDLE + 1], high)
-        found.update(steering(low))
+        found, gain_where, offset_where = figures(
+            [rows[:last - first + 1] for rows, (first, last) in zip(parts, PARTS)])
+        found.update(steering(parts[STEERED]))
         print(f"trim_range: the gain changes most into code {gain_where}, the offset into code {offset_where}",
               flush=True)
         for name, value in found.items():

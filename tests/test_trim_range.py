@@ -27,10 +27,18 @@ def gain_like(index):
     return 1.04 - 0.0006 * index - 0.0009 * (index > 99.5)
 
 
-def halves(gain=gain_like, offset=offset_like, upper_scale=1.0):
-    low = [row(gain(index), offset(index)) for index in range(0, 65)]
-    high = [row(upper_scale * gain(index), offset(index)) for index in range(64, 128)]
-    return low, high
+def parts(gain=gain_like, offset=offset_like, scales=(1.0, 1.0, 1.0, 1.0)):
+    """Rows of each run of the staircase, each run's gains scaled by its own factor."""
+    return [[row(scale * gain(index), offset(index)) for index in range(first, last + 1)]
+            for scale, (first, last) in zip(scales, trim_range.PARTS)]
+
+
+def steered():
+    """Rows of the run that ends at code 0, with its two steering dwells."""
+    rows = parts()[trim_range.STEERED]
+    rows += [row(1.0016, 0.95, dac_sum=1e-6, dac_dump=2.04e-6)]
+    rows[-2] = row(1.0016, 0.95, dac_sum=-1e-6, dac_dump=2.02e-6)
+    return rows
 
 
 def columns(rows, dwell=trim_range.DWELL_US * 1e-6):
@@ -41,7 +49,7 @@ def columns(rows, dwell=trim_range.DWELL_US * 1e-6):
 
 
 def test_ranges_steps_and_zero_have_known_answers():
-    found, gain_where, offset_where = trim_range.figures(*halves())
+    found, gain_where, offset_where = trim_range.figures(parts())
     assert found["offset_down_mv"] == pytest.approx(22.0)
     assert found["offset_up_mv"] == pytest.approx(23.0)
     assert found["offset_step_mv"] == pytest.approx(0.9)
@@ -58,29 +66,35 @@ def test_the_larger_step_wins_in_either_order(early, late):
     def offset(index):
         return 0.35 * index + (early - 0.35) * (index > 9.5) + (late - 0.35) * (index > 100.5)
 
-    found, _, offset_where = trim_range.figures(*halves(offset=offset))
+    found, _, offset_where = trim_range.figures(parts(offset=offset))
     assert found["offset_step_mv"] == pytest.approx(max(early, late))
     assert offset_where == (10 - 64 if early > late else 101 - 64)
 
 
-def test_each_half_is_read_against_its_own_code_zero():
-    plain, _, _ = trim_range.figures(*halves())
-    scaled, _, _ = trim_range.figures(*halves(upper_scale=1.01))
+@pytest.mark.parametrize("scales", [(1.0, 1.0, 1.01, 1.0), (0.98, 1.0, 1.0, 1.03), (1.02, 0.99, 1.01, 0.97)])
+def test_each_run_is_read_as_ratios_within_itself(scales):
+    plain, _, _ = trim_range.figures(parts())
+    scaled, _, _ = trim_range.figures(parts(scales=scales))
     for name in ("gain_down_pct", "gain_up_pct", "gain_step_pct"):
         assert scaled[name] == pytest.approx(plain[name], rel=1e-9)
 
 
+def test_runs_must_join_at_shared_codes(monkeypatch):
+    monkeypatch.setattr(trim_range, "PARTS", ((0, 31), (32, 64), (64, 96), (96, 127)))
+    rows = [[row(gain_like(index), offset_like(index)) for index in range(first, last + 1)]
+            for first, last in trim_range.PARTS]
+    with pytest.raises(trim_range.TrimRangeError, match="shares no index"):
+        trim_range.figures(rows)
+
+
 def test_a_rising_gain_swaps_the_ranges():
-    found, _, _ = trim_range.figures(*halves(gain=lambda index: 0.96 + 0.0006 * index))
+    found, _, _ = trim_range.figures(parts(gain=lambda index: 0.96 + 0.0006 * index))
     assert found["gain_down_pct"] == pytest.approx(100 * (1 - 0.96 / (0.96 + 0.0384)), rel=1e-9)
     assert found["gain_up_pct"] == pytest.approx(100 * ((0.96 + 0.0762) / (0.96 + 0.0384) - 1), rel=1e-9)
 
 
 def test_steering_compares_sum_and_dump():
-    low, _ = halves()
-    low += [row(1.0016, 0.95, dac_sum=1e-6, dac_dump=2.04e-6)]
-    low[-2] = row(1.0016, 0.95, dac_sum=-1e-6, dac_dump=2.02e-6)
-    found = trim_range.steering(low)
+    found = trim_range.steering(steered())
     assert found["steer_error_pct"] == pytest.approx(100 * (1 - 2 / 2.02))
     assert found["steer_ua"] == pytest.approx(2.02)
     assert found["dump_step_pct"] == pytest.approx(100 * (2.04 / 2.02 - 1))
@@ -88,22 +102,27 @@ def test_steering_compares_sum_and_dump():
 
 
 def test_samples_are_read_at_the_end_of_each_dwell():
-    low, _ = halves()
+    low = parts()[0]
     rows = trim_range.samples(columns(low), len(low))
     assert rows == low
 
 
-@pytest.mark.parametrize("cut", ["low", "high"])
+@pytest.mark.parametrize("cut", range(4))
 def test_missing_codes_fail(cut):
-    low, high = halves()
-    with pytest.raises(trim_range.TrimRangeError, match="codes"):
-        trim_range.figures(low[:-1] if cut == "low" else low, high[:-1] if cut == "high" else high)
+    rows = parts()
+    rows[cut] = rows[cut][:-1]
+    with pytest.raises(trim_range.TrimRangeError, match="codes from index"):
+        trim_range.figures(rows)
+
+
+def test_a_missing_run_fails():
+    with pytest.raises(trim_range.TrimRangeError, match="3 runs of codes where 4"):
+        trim_range.figures(parts()[:3])
 
 
 def test_steering_without_its_two_dwells_fails():
-    low, _ = halves()
-    with pytest.raises(trim_range.TrimRangeError, match="dwells in the lower half"):
-        trim_range.steering(low)
+    with pytest.raises(trim_range.TrimRangeError, match="dwells in the run that ends at code 0"):
+        trim_range.steering(parts()[trim_range.STEERED])
 
 
 @pytest.mark.parametrize("damage, message", [
@@ -114,7 +133,7 @@ def test_steering_without_its_two_dwells_fails():
     (lambda table: [values.pop() for values in table.values()], "rows where"),
 ])
 def test_garbled_tables_fail(damage, message):
-    low, _ = halves()
+    low = parts()[0]
     table = columns(low)
     damage(table)
     with pytest.raises(trim_range.TrimRangeError, match=re.escape(message)):

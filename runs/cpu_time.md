@@ -40,6 +40,40 @@ Made by `bash .ci/run` on a clean clone of commit 0b1d0ad, with an empty HOME an
 
 The loops bench then became a command bench that opens its converter, integrator and dump sections as three runs side by side (commit da83430). In `signoff run signoff/ph_adc.toml --only faults -j 8` on that commit, which also reran every bench unfaulted, the fault's rerun took 96 s, and the unfaulted benches 22.3 minutes, with the same margins as before.
 
+`bash .ci/run` on a clean clone of commit da83430 (empty HOME, shared folder beside it, 8 cores) exited 0 in 1486 s, of which `signoff run -j 8 signoff/ph_adc.toml` took 1476 s (SIGNOFF OPEN, only the model and logic rows open), with dac, strings and v2i at 36, 32 and 29 s, each SIGNOFF PASS. The CI run made when commit 7eb1e39 landed passed in 1621 s. The time of one CI run therefore moves by more than two minutes from run to run, and 25 minutes is not held with a margin.
+
+## Job queue of the macro's sign-off
+
+Made by `signoff run -j 8 signoff/ph_adc.toml` on the tree of commit 7eb1e39, alone on the 8 cores (no leaf sign-off beside it), with the start of each job read from the moment its run folder appeared (15 s polling) and its end from the last file written there. It ended SIGNOFF OPEN in 1275 s: 1176 s of specification rows and 99 s for the planted fault's rerun of the loops bench. Signoff starts the jobs in the order of the rows.
+
+| Job (one a corner) | Runs side by side | Started (s) | Ended (s) |
+|---|---|---|---|
+| conversion | 2 | 0 | 560 to 590 |
+| noise | 1 | 0 to 60 | 54 to 118 |
+| v2i_linearity | 1 | 0 | 160 to 199 |
+| offset_trim, 40 samples at tt | 1 | 60 to 605 | 58 s a sample on average |
+| gain_drift | 1 | 605 to 635 | 736 to 774 |
+| trim_range | 2 | 635 to 666 | 1125 to 1159 |
+| loops | 3 | 666 to 742 | 855 to 893 |
+| startup | 1 | 757 to 864 | 903 to 956 |
+| offset_zero | 1 | 880 to 910 | 903 to 929 |
+
+Every job but trim_range had ended 956 s in; its six runs then went on alone for 200 s. trim_range was therefore split into four runs a corner (next section).
+
+In the same sign-off after the split (same tree but for the four trim_range runs, alone on the machine), every job ended between 1038 and 1090 s: 1105 s of specification rows, 90 s for the fault's rerun, 1196 s in all, SIGNOFF OPEN with the same figures as the CI run on commit da83430 (worst offset trim step 0.35067 mV, gain step 0.0633489%).
+
+| Job (one a corner) | Runs side by side | Started (s) | Ended (s) |
+|---|---|---|---|
+| gain_drift | 1 | 560 to 575 | 732 to 772 |
+| trim_range | 4 | 575 to 621 | 1077 to 1090 |
+| loops | 3 | 636 to 728 | 932 to 988 |
+| startup | 1 | 744 to 943 | 985 to 1081 |
+| offset_zero | 1 | 973 to 989 | 1038 to 1049 |
+
+## trim_range as four runs side by side
+
+Made with `signoff sim signoff/ph_adc.toml trim_range --corner tt -j 1` on the working tree that followed commit 7eb1e39, alone on the machine: code indices 0 to 32, 32 to 64 with the steering check, 64 to 96 and 96 to 127 ran as four transients side by side. The corner took 3 min 16 s (11 min 46 s of CPU), against 5 min 39 s (10 min 49 s of CPU) for the two halves at tt earlier that day with six other benches sharing the machine. The figures equal those of the two halves: gain range 3.6446% down and 3.9964% up, largest gain step 0.062462%, offset range 22.389 mV down and 21.985 mV up, largest offset step 0.35034 mV against 0.35033 mV. The steering check's dump step read 0.0057% instead of 0.088% and its steering error 0.044% instead of 0.067%; neither gates a row.
+
 ## trim_range as two runs side by side
 
 Made with `signoff sim signoff/ph_adc.toml trim_range --corner tt,ss_cold,ff_hot -j 3` on the same tree, with v2i, strings and dac extracted: each corner's two halves (code indices 0 to 64 with the steering check, and 64 to 127) ran side by side, six ngspice runs on the 8 cores. Each corner took about 8 minutes, against 17 to 19 minutes for the single staircase in the CI run on the drawn core below. The figures agree with that run: the largest gain step is 0.0625%, 0.0633% and 0.0620% at tt, ss_cold and ff_hot, and the largest offset step 0.350 to 0.351 mV.
