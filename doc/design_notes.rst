@@ -280,6 +280,17 @@ DC points that each need gmin stepping
    directly, 1e-15, 1e-12 and 1e-11 did not, and in the offset trim deck none did). The
    cause stays open.
 
+Offset trim points at both decisions
+   Each offset trim sample solved 22 DC points, every setting and input at d = 0 and at
+   d = 1, although the difference of the two, the DAC's steered current, depends on
+   neither the input nor the trim: across the 22 points of one sample it moved by 2.6e-7
+   of itself, which moves an estimate by 0.15 uV. The bench now takes the steered current
+   at both ends of the span only, fails if the two differ by more than 1e-5 of it (6 uV),
+   and reads every other point at d = 0: 13 points a sample instead of 22. On eight of the
+   CI's samples the trim codes were the same and every figure moved by at most 0.00003 mV
+   or 0.00002%, and a sample took 36 to 48 s with eight running at once, against 58 s on
+   average under CI's load before.
+
 Measurements
 ------------
 

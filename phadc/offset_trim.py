@@ -13,28 +13,54 @@ PH_10 = MIDDLE - 3 * NERNST_V_PER_K * KELVIN_25C
 PROBE = 32
 CODES = range(-64, 64)
 HOLD_LIMIT = 0.05
+# Largest change of the steered current between the ends of the span, as a share of it: at
+# 1e-5 the estimate moves by under 6 uV, against a trim step of 0.35 mV
+STEER_MOVE = 1e-5
 
 
 class TrimError(Exception):
     pass
 
 
-def estimate(net_0, net_1, v_ref=decode.V_REF):
-    """Input estimate from the net currents into sum with d at 0 and at 1.
+def estimate(net_0, steered, v_ref=decode.V_REF):
+    """Input estimate from the net current into sum with d at 0, and the steered current.
 
-    The loop balances sum at the duty u = net_0 / (net_0 - net_1), and the decode reads
-    the input as v_ref (0.30 + 0.95 u).
+    The steered current is the net current with d at 0 less that with d at 1. The loop
+    balances sum at the duty u = net_0 / steered, and the decode reads the input as
+    v_ref (0.30 + 0.95 u).
     """
-    for value in (net_0, net_1):
+    for value in (net_0, steered):
         if not math.isfinite(value):
             raise TrimError("a current is not a number")
-    steered = net_0 - net_1
     if steered <= 0:
         raise TrimError(f"the steered current is {steered:.4g} A, so the loop cannot balance")
     share = net_0 / steered
     if not 0.0 < share < 1.0:
         raise TrimError(f"the balance duty {share:.4f} is outside 0 to 1")
     return v_ref * (decode.FIXED + decode.STEERED * share)
+
+
+def steered_current(nets):
+    """Steered current from the net currents at both decisions, at two or more inputs.
+
+    The DAC steers the same units whatever the input or the trim, so the steered current is
+    measured at the ends of the span only and used for every setting. It must agree there to
+    STEER_MOVE of itself, or the estimates would not hold.
+    """
+    values = []
+    for v_in, pair in nets.items():
+        if len(pair) != 2 or not all(math.isfinite(value) for value in pair):
+            raise TrimError(f"no net currents at both decisions at {v_in:.5f} V")
+        values.append(pair[0] - pair[1])
+    if len(values) < 2:
+        raise TrimError("the steered current needs two inputs")
+    mean = sum(values) / len(values)
+    if not mean > 0:
+        raise TrimError(f"the steered current is {mean:.4g} A, so the loop cannot balance")
+    move = (max(values) - min(values)) / mean
+    if move > STEER_MOVE:
+        raise TrimError(f"the steered current moves by {move:.3g} of itself between inputs")
+    return mean, move
 
 
 def line(high, low, v_high=PH_4, v_low=PH_10):
@@ -154,14 +180,18 @@ set wr_vecnames
 """
 
 
-def setting_lines(bench, name, gain, offset, inputs):
-    """Control lines for one trim setting, both decision states at equally spaced inputs."""
+def setting_lines(bench, name, gain, offset, inputs, both):
+    """Control lines for one trim setting at equally spaced inputs, with d at 0 or at both levels."""
+    if both:
+        decisions = f"vd 0 {bench.vdd:g} {bench.vdd:g}"
+    else:
+        decisions = ""
     if len(inputs) == 1:
-        sweep = f"alter vel dc = {inputs[0]:.9g}\ndc vd 0 {bench.vdd:g} {bench.vdd:g}"
+        sweep = f"alter vel dc = {inputs[0]:.9g}\n" + (f"dc {decisions}" if both else "alter vd dc = 0\nop")
     else:
         step = (inputs[-1] - inputs[0]) / (len(inputs) - 1)
-        sweep = (f"dc vd 0 {bench.vdd:g} {bench.vdd:g} vel {inputs[0]:.9g} {inputs[-1] + 1e-3 * step:.9g} "
-                 f"{step:.9g}")
+        sweep = ("" if both else "alter vd dc = 0\n") + (f"dc {decisions} " if both else "dc ") + (
+            f"vel {inputs[0]:.9g} {inputs[-1] + 1e-3 * step:.9g} {step:.9g}")
     return "\n".join([
         f"* {name}",
         spice_run.alter_sources("gain", spice_run.tap_select_names(), spice_run.tap_levels(gain), bench.vdd),
@@ -173,51 +203,61 @@ def setting_lines(bench, name, gain, offset, inputs):
         "let reference = i(vmeter_ref)",
         "let offset = i(vmeter_offset)",
         "let hold = v(sum) - v(vcm)",
-        f"wrdata {name}.txt net input signal reference offset hold",
+        "let decision = v(d)",
+        f"wrdata {name}.txt net input signal reference offset hold decision",
         "destroy all",
     ])
 
 
-def read_setting(path, vdd, inputs):
-    """Estimates at each input, and the currents at the first, from one setting's table."""
+def read_setting(path, vdd, inputs, both):
+    """Net currents at each input (d at 0, then at 1 if both), and the other currents at the first."""
     columns = spice_run.read_columns(path)
-    for name in ("net", "input", "signal", "reference", "offset", "hold"):
+    for name in ("net", "input", "signal", "reference", "offset", "hold", "decision"):
         if name not in columns:
             raise TrimError(f"{path}: no {name} column")
     worst_hold = max(abs(value) for value in columns["hold"])
     if worst_hold > HOLD_LIMIT:
         raise TrimError(f"{path}: the first integrator holds sum {worst_hold * 1e3:.1f} mV from vcm")
-    decision = columns[next(iter(columns))]
-    if len(decision) != 2 * len(inputs):
-        raise TrimError(f"{path}: {len(decision)} rows where {2 * len(inputs)} were swept")
-    estimates = {}
+    levels = (0.0, vdd) if both else (0.0,)
+    if len(columns["net"]) != len(levels) * len(inputs):
+        raise TrimError(f"{path}: {len(columns['net'])} rows where {len(levels) * len(inputs)} were run")
+    nets = {}
     for index, v_in in enumerate(inputs):
-        low, high = 2 * index, 2 * index + 1
-        if abs(decision[low]) > 1e-9 or abs(decision[high] - vdd) > 1e-6:
-            raise TrimError(f"{path}: the decision was not swept from 0 to vdd")
-        if abs(columns["input"][low] - v_in) > 1e-6 or abs(columns["input"][high] - v_in) > 1e-6:
-            raise TrimError(f"{path}: the input sits at {columns['input'][low]:.6f} V, not {v_in:.6f} V")
-        signal, reference = columns["signal"][low], columns["reference"][low]
+        rows = range(len(levels) * index, len(levels) * (index + 1))
+        for row, level in zip(rows, levels):
+            if abs(columns["decision"][row] - level) > 1e-6:
+                raise TrimError(f"{path}: d sits at {columns['decision'][row]:.4g} V, not {level:g} V")
+            if abs(columns["input"][row] - v_in) > 1e-6:
+                raise TrimError(f"{path}: the input sits at {columns['input'][row]:.6f} V, not {v_in:.6f} V")
+        first = rows[0]
+        signal, reference = columns["signal"][first], columns["reference"][first]
         if not 0.7 < reference / 2e-6 < 1.3:
             raise TrimError(f"{path}: the reference copy carries {reference * 1e6:.3f} uA")
         if not 0.7 < signal / (v_in / 600e3) < 1.3:
             raise TrimError(f"{path}: the signal copy carries {signal * 1e6:.3f} uA")
-        estimates[v_in] = estimate(columns["net"][low], columns["net"][high])
-    return estimates, columns["signal"][0], columns["reference"][0], columns["offset"][0]
+        nets[v_in] = tuple(columns["net"][row] for row in rows)
+    return nets, columns["signal"][0], columns["reference"][0], columns["offset"][0]
 
 
 def measure(bench, settings, run_name):
-    """Estimates of each (name, gain code, offset code, inputs) setting, by name and input."""
+    """Net currents of each (name, gain code, offset code, inputs, both decisions) setting."""
     body = "\n".join(setting_lines(bench, *setting) for setting in settings)
     spice_run.run(bench.folder, run_name, deck(bench, body))
     results = {}
-    for name, gain, offset, inputs in settings:
-        estimates, signal, reference, current = read_setting(bench.folder / f"{name}.txt", bench.vdd, inputs)
-        results[name] = estimates
+    for name, gain, offset, inputs, both in settings:
+        nets, signal, reference, current = read_setting(bench.folder / f"{name}.txt", bench.vdd, inputs, both)
+        results[name] = nets
         print(f"offset_trim: {name}, gain code {gain}, offset code {offset}: at {inputs[0]:.5f} V signal "
               f"{signal * 1e6:.5f} uA, reference {reference * 1e6:.5f} uA, offset DAC {current * 1e9:+.3f} nA, "
-              "estimates " + ", ".join(f"{value:.6f}" for value in estimates.values()) + " V", flush=True)
+              "net into sum " + ", ".join(" and ".join(f"{value * 1e6:.6f}" for value in pair)
+                                          for pair in nets.values()) + " uA", flush=True)
     return results
+
+
+def estimates_of(found, steered):
+    """Estimate at every setting and input, from its net current with d at 0."""
+    return {name: {v_in: estimate(pair[0], steered) for v_in, pair in nets.items()}
+            for name, nets in found.items()}
 
 
 def main():
@@ -225,22 +265,30 @@ def main():
         bench = spice_run.Bench()
         print(f"offset_trim: corner {bench.corner}, seed {bench.seed or 'none'}", flush=True)
 
-        # Measure at the buffer inputs with trims at zero and at other codes, as a tester does
+        # Measure at the buffer inputs with trims at zero and at other codes, as a tester does.
+        # The steered current is taken at both ends of the span, and every other point is read
+        # with d at 0 only.
         both = (PH_10, PH_4)
-        settings = [("untrimmed", 0, 0, (PH_10, MIDDLE, PH_4)),
-                    (f"gain{-PROBE:+d}", -PROBE, 0, both), (f"gain{PROBE:+d}", PROBE, 0, both),
-                    (f"offset{-PROBE:+d}", 0, -PROBE, (PH_10,)), (f"offset{PROBE:+d}", 0, PROBE, (PH_10,))]
+        settings = [("steering", 0, 0, both, True), ("untrimmed", 0, 0, (MIDDLE,), False),
+                    (f"gain{-PROBE:+d}", -PROBE, 0, both, False), (f"gain{PROBE:+d}", PROBE, 0, both, False),
+                    (f"offset{-PROBE:+d}", 0, -PROBE, (PH_10,), False),
+                    (f"offset{PROBE:+d}", 0, PROBE, (PH_10,), False)]
         found = measure(bench, settings, "characterize")
-        estimates = {(gain, offset, v_in): found[name][v_in]
-                     for name, gain, offset, inputs in settings for v_in in inputs}
+        steered, move = steered_current(found["steering"])
+        print(f"offset_trim: steered current {steered * 1e6:.6f} uA, moving by {move:.2g} of itself "
+              "between the ends of the span", flush=True)
+        read = estimates_of(found, steered)
+        estimates = {(gain, offset, v_in): read[name][v_in]
+                     for name, gain, offset, inputs, _ in settings for v_in in inputs}
         gain, offset, predicted, step = plan(estimates)
-        untrimmed = found["untrimmed"]
+        untrimmed = {**read["steering"], **read["untrimmed"]}
         gain_error = gain_error_pct(untrimmed)
         print(f"offset_trim: gain code {gain}, offset code {offset}, step {step * 1e3:.4f} mV, "
               f"predicted error before the offset trim {predicted * 1e3:+.4f} mV", flush=True)
 
         # Check the chosen codes, and that the second run drew the same mismatch
-        final = measure(bench, [("trimmed", gain, offset, (MIDDLE,)), ("repeat", 0, 0, (MIDDLE,))], "trimmed")
+        final = estimates_of(measure(bench, [("trimmed", gain, offset, (MIDDLE,), False),
+                                             ("repeat", 0, 0, (MIDDLE,), False)], "trimmed"), steered)
         drift = abs(final["repeat"][MIDDLE] - untrimmed[MIDDLE])
         if drift > 1e-6:
             raise TrimError(f"the second run differs from the first by {drift * 1e3:.4f} mV at equal codes")

@@ -30,12 +30,32 @@ def test_buffer_inputs_follow_the_nernst_slope():
 
 
 def test_estimate_from_balance():
-    assert offset_trim.estimate(0.9e-6, -1.0e-6) == pytest.approx(0.9)
-    assert offset_trim.estimate(1.0e-6, -0.9e-6) > offset_trim.estimate(0.9e-6, -1.0e-6)
-    with pytest.raises(offset_trim.TrimError):
-        offset_trim.estimate(-1.0e-6, 0.9e-6)
-    with pytest.raises(offset_trim.TrimError):
-        offset_trim.estimate(float("nan"), 0.9e-6)
+    assert offset_trim.estimate(0.9e-6, 1.9e-6) == pytest.approx(0.9)
+    assert offset_trim.estimate(1.0e-6, 1.9e-6) > offset_trim.estimate(0.9e-6, 1.9e-6)
+    with pytest.raises(offset_trim.TrimError, match="outside 0 to 1"):
+        offset_trim.estimate(-1.0e-6, 1.9e-6)
+    with pytest.raises(offset_trim.TrimError, match="cannot balance"):
+        offset_trim.estimate(0.9e-6, -1.9e-6)
+    with pytest.raises(offset_trim.TrimError, match="not a number"):
+        offset_trim.estimate(float("nan"), 1.9e-6)
+
+
+def test_steered_current_from_both_ends():
+    steered, move = offset_trim.steered_current({PH_10: (0.6e-6, -1.3e-6), PH_4: (1.2e-6, -0.7e-6)})
+    assert steered == pytest.approx(1.9e-6)
+    assert move == pytest.approx(0.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("nets, message", [
+    ({PH_10: (0.6e-6, -1.3e-6), PH_4: (1.2e-6, -0.70004e-6)}, "moves by"),
+    ({PH_10: (0.6e-6, -1.3e-6)}, "needs two inputs"),
+    ({PH_10: (0.6e-6,), PH_4: (1.2e-6, -0.7e-6)}, "both decisions"),
+    ({PH_10: (0.6e-6, float("nan")), PH_4: (1.2e-6, -0.7e-6)}, "both decisions"),
+    ({PH_10: (-1.3e-6, 0.6e-6), PH_4: (-0.7e-6, 1.2e-6)}, "cannot balance"),
+])
+def test_steered_current_rejects(nets, message):
+    with pytest.raises(offset_trim.TrimError, match=message):
+        offset_trim.steered_current(nets)
 
 
 @pytest.mark.parametrize("error, code", [(3.3e-3, -9), (-3.3e-3, 9), (30e-3, -64), (-30e-3, 63)])
@@ -99,47 +119,64 @@ def test_select_lines():
     assert spice_run.trim_levels(63)[:7] == [1] * 6 + [0]
 
 
-def write_setting(path, rows, names="v-sweep net input signal reference offset hold"):
+def write_setting(path, rows, names="v-sweep net input signal reference offset hold decision"):
     text = names + "\n"
     path.write_text(text + "\n".join(" ".join(str(value) for value in row) for row in rows) + "\n")
 
 
-def test_read_setting(tmp_path):
+def test_read_setting_at_both_decisions(tmp_path):
     path = tmp_path / "setting.txt"
-    write_setting(path, [(0, 0.9e-6, MIDDLE, 1.5e-6, 2e-6, 0, 0.002), (1.8, -1.0e-6, MIDDLE, 1.5e-6, 2e-6, 0, 0.002)])
-    estimates, signal, reference, _ = offset_trim.read_setting(path, 1.8, (MIDDLE,))
-    assert estimates[MIDDLE] == pytest.approx(0.9)
-    assert signal == 1.5e-6 and reference == 2e-6
+    write_setting(path, [(0, 0.6e-6, PH_10, 1.2e-6, 2e-6, 0, 0.002, 0), (1.8, -1.3e-6, PH_10, 1.2e-6, 2e-6, 0, 0.002, 1.8),
+                         (0, 1.2e-6, PH_4, 1.8e-6, 2e-6, 0, 0.002, 0), (1.8, -0.7e-6, PH_4, 1.8e-6, 2e-6, 0, 0.002, 1.8)])
+    nets, signal, reference, _ = offset_trim.read_setting(path, 1.8, (PH_10, PH_4), True)
+    assert nets == {PH_10: (0.6e-6, -1.3e-6), PH_4: (1.2e-6, -0.7e-6)}
+    assert signal == 1.2e-6 and reference == 2e-6
 
 
-@pytest.mark.parametrize("rows, error", [
-    ([(0, 0.9e-6, MIDDLE, 1.5e-6, 2e-6, 0, 0)], offset_trim.TrimError),
-    ([(0, 0.9e-6, MIDDLE, 1.5e-6, 2e-6, 0, 0), (1.8, "x", MIDDLE, 1.5e-6, 2e-6, 0, 0)], spice_run.SpiceError),
-    ([(0, 0.9e-6, MIDDLE, 1.5e-6, 2e-6, 0, 0), (1.8, "nan", MIDDLE, 1.5e-6, 2e-6, 0, 0)], spice_run.SpiceError),
-    ([(0, 0.9e-6, MIDDLE, 1.5e-6, 2e-6, 0, 0), (1.8, -1e-6, MIDDLE, 1.5e-6, 2e-6, 0)], spice_run.SpiceError),
-    ([(0, 0.9e-6, PH_4, 1.5e-6, 2e-6, 0, 0), (1.8, -1e-6, PH_4, 1.5e-6, 2e-6, 0, 0)], offset_trim.TrimError),
-    ([(0, 0.9e-6, MIDDLE, 1.5e-6, 0.2e-6, 0, 0), (1.8, -1e-6, MIDDLE, 1.5e-6, 0.2e-6, 0, 0)], offset_trim.TrimError),
-    ([(0, 0.9e-6, MIDDLE, 1.5e-6, 2e-6, 0, 0), (1.8, -1e-6, MIDDLE, 1.5e-6, 2e-6, 0, 0.2)], offset_trim.TrimError),
-    ([(0, 0.9e-6, MIDDLE, 1.5e-6, 2e-6, 0, -0.2), (1.8, -1e-6, MIDDLE, 1.5e-6, 2e-6, 0, 0)], offset_trim.TrimError),
+def test_read_setting_at_zero(tmp_path):
+    path = tmp_path / "setting.txt"
+    write_setting(path, [(1.8, 0.9e-6, MIDDLE, 1.5e-6, 2e-6, 0, 0.002, 0)])
+    nets, _, _, _ = offset_trim.read_setting(path, 1.8, (MIDDLE,), False)
+    assert nets == {MIDDLE: (0.9e-6,)}
+
+
+GOOD = [(0, 0.9e-6, MIDDLE, 1.5e-6, 2e-6, 0, 0, 0), (1.8, -1e-6, MIDDLE, 1.5e-6, 2e-6, 0, 0, 1.8)]
+
+
+@pytest.mark.parametrize("rows, error, message", [
+    (GOOD[:1], offset_trim.TrimError, "1 rows where 2"),
+    ([GOOD[0], (1.8, "x", MIDDLE, 1.5e-6, 2e-6, 0, 0, 1.8)], spice_run.SpiceError, None),
+    ([GOOD[0], (1.8, "nan", MIDDLE, 1.5e-6, 2e-6, 0, 0, 1.8)], spice_run.SpiceError, None),
+    ([GOOD[0], (1.8, -1e-6, MIDDLE, 1.5e-6, 2e-6, 0, 0)], spice_run.SpiceError, None),
+    ([(0, 0.9e-6, PH_4, 1.5e-6, 2e-6, 0, 0, 0), (1.8, -1e-6, PH_4, 1.5e-6, 2e-6, 0, 0, 1.8)], offset_trim.TrimError,
+     "the input sits"),
+    ([GOOD[0], (1.8, -1e-6, MIDDLE, 1.5e-6, 2e-6, 0, 0, 0.9)], offset_trim.TrimError, "d sits at"),
+    ([(0, 0.9e-6, MIDDLE, 1.5e-6, 0.2e-6, 0, 0, 0), (1.8, -1e-6, MIDDLE, 1.5e-6, 0.2e-6, 0, 0, 1.8)],
+     offset_trim.TrimError, "reference copy"),
+    ([GOOD[0], (1.8, -1e-6, MIDDLE, 1.5e-6, 2e-6, 0, 0.2, 1.8)], offset_trim.TrimError, "holds sum"),
+    ([(0, 0.9e-6, MIDDLE, 1.5e-6, 2e-6, 0, -0.2, 0), GOOD[1]], offset_trim.TrimError, "holds sum"),
 ])
-def test_read_setting_rejects_garbled(tmp_path, rows, error):
+def test_read_setting_rejects_garbled(tmp_path, rows, error, message):
     path = tmp_path / "setting.txt"
     write_setting(path, rows)
-    with pytest.raises(error):
-        offset_trim.read_setting(path, 1.8, (MIDDLE,))
+    with pytest.raises(error, match=message):
+        offset_trim.read_setting(path, 1.8, (MIDDLE,), True)
 
 
-def test_read_setting_needs_the_hold_column(tmp_path):
+@pytest.mark.parametrize("column", ["hold", "decision"])
+def test_read_setting_needs_every_column(tmp_path, column):
     path = tmp_path / "setting.txt"
-    write_setting(path, [(0, 0.9e-6, MIDDLE, 1.5e-6, 2e-6, 0), (1.8, -1.0e-6, MIDDLE, 1.5e-6, 2e-6, 0)],
-                  names="v-sweep net input signal reference offset")
-    with pytest.raises(offset_trim.TrimError, match="no hold column"):
-        offset_trim.read_setting(path, 1.8, (MIDDLE,))
+    names = "v-sweep net input signal reference offset hold decision".split()
+    keep = [index for index, name in enumerate(names) if name != column]
+    write_setting(path, [tuple(row[index] for index in keep) for row in GOOD],
+                  names=" ".join(names[index] for index in keep))
+    with pytest.raises(offset_trim.TrimError, match=f"no {column} column"):
+        offset_trim.read_setting(path, 1.8, (MIDDLE,), True)
 
 
 def test_read_setting_missing_file(tmp_path):
     with pytest.raises(spice_run.SpiceError):
-        offset_trim.read_setting(tmp_path / "absent.txt", 1.8, (MIDDLE,))
+        offset_trim.read_setting(tmp_path / "absent.txt", 1.8, (MIDDLE,), False)
 
 
 def test_main_fails_outside_signoff(monkeypatch):

@@ -70,6 +70,23 @@ In the same sign-off after the split (same tree but for the four trim_range runs
 | startup | 1 | 744 to 943 | 985 to 1081 |
 | offset_zero | 1 | 973 to 989 | 1038 to 1049 |
 
+## offset_trim with the steered current taken once
+
+`python3 -m phadc.offset_trim` was run by hand on the working tree that followed commit 2a28c26, with SIGNOFF_HEADER and SIGNOFF_NETLIST pointing at the header and netlist that CI wrote for eight of its samples (clean clone of commit 2a28c26), eight at once on the 8 cores. The bench now reads the steered current at 0.722 V and 1.078 V and every other point at d = 0 only (13 DC points a sample instead of 22).
+
+| Sample | Gain code, offset code (both) | Residual offset, before (mV) | Residual offset, now (mV) | Gain error before trim, before (%) | Now (%) | Steered current's movement | Time now (s) |
+|---|---|---|---|---|---|---|---|
+| 3 | -2, -4 | 0.12814 | 0.12812 | 0.12979 | 0.12981 | 1.2e-7 | 40 |
+| 10 | 7, 2 | 0.014612 | 0.014605 | 0.44308 | 0.44306 | 1.4e-7 | 43 |
+| 17 | 4, 4 | 0.10881 | 0.10881 | 0.26742 | 0.2674 | 1.2e-7 | 46 |
+| 22 | -3, 0 | 0.13727 | 0.13727 | 0.16615 | 0.16617 | 1.2e-7 | 46 |
+| 30 | 1, -8 | 0.32133 | 0.3213 | 0.06904 | 0.069021 | 1.3e-7 | 48 |
+| 33 | -1, -1 | 0.16446 | 0.16445 | 0.078472 | 0.078488 | 1.0e-7 | 44 |
+| 38 | -1, 0 | 0.054231 | 0.054241 | 0.04561 | 0.04563 | 1.3e-7 | 45 |
+| 40 | 1, -1 | 0.044479 | 0.044487 | 0.057165 | 0.057145 | 1.3e-7 | 36 |
+
+Samples 30 and 10 are the worst of the 40 for the residual offset and the gain error before trim.
+
 ## trim_range as four runs side by side
 
 Made with `signoff sim signoff/ph_adc.toml trim_range --corner tt -j 1` on the working tree that followed commit 7eb1e39, alone on the machine: code indices 0 to 32, 32 to 64 with the steering check, 64 to 96 and 96 to 127 ran as four transients side by side. The corner took 3 min 16 s (11 min 46 s of CPU), against 5 min 39 s (10 min 49 s of CPU) for the two halves at tt earlier that day with six other benches sharing the machine. The figures equal those of the two halves: gain range 3.6446% down and 3.9964% up, largest gain step 0.062462%, offset range 22.389 mV down and 21.985 mV up, largest offset step 0.35034 mV against 0.35033 mV. The steering check's dump step read 0.0057% instead of 0.088% and its steering error 0.044% instead of 0.067%; neither gates a row.
