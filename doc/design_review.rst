@@ -206,9 +206,10 @@ Review of the revised plan
        fault on a block bench, and sign off the leaf configurations alongside. The macro's
        sign-off takes all eight cores, the leaves run one at a time beside it, and the two
        longest jobs (conversion and trim_range) were shortened, and the loops bench, which
-       the planted fault reruns last, opens its three sections side by side. CI took 1521 s
-       on a clean clone of commit 0b1d0ad, 1486 s on one of commit da83430 and 1621 s on one
-       of commit 7eb1e39, so 25 minutes is not yet held with a margin (open list).
+       the planted fault reruns last, opens its three sections side by side. CI took 1486 to
+       1621 s on clean clones of commits da83430 to 2a28c26. The trim staircase now runs as
+       four runs side by side and the offset trim reads its steered current once a sample,
+       and CI on a clean clone of commit 576d14d took 1335 s.
      - runs/cpu_time.md and the times that CI prints
    * - A crossing at another process or passive corner cannot be an `at` row, and a corner
        added to the main configuration runs every row there.

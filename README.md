@@ -8,7 +8,7 @@ The diagram is drawn by `scripts/plot_block_diagram.py`.
 
 ## Results
 
-Every figure below is the worst of the corners tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, 0 C, resistors and capacitors high) and ff_hot (ff, 1.9 V, 70 C, low), from `signoff run signoff/ph_adc.toml` in `bash .ci/run` on a clean clone of commit 0b1d0ad with an empty HOME, which ended SIGNOFF OPEN. Both converters with their strings and tap multiplexer, and the reference DAC, are simulated from their extracted layout; the offset DAC, the integrators, the comparator, the bias and vcm blocks and the logic are simulated from the schematic. The conversion bench converts at 0.65 V and 1.15 V. The two mismatch rows are the worst of 40 samples at tt. The limits are the specification's.
+Every figure below is the worst of the corners tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, 0 C, resistors and capacitors high) and ff_hot (ff, 1.9 V, 70 C, low), from `signoff run signoff/ph_adc.toml` in `bash .ci/run` on a clean clone of commit 576d14d with an empty HOME, which ended SIGNOFF OPEN. Both converters with their strings and tap multiplexer, and the reference DAC, are simulated from their extracted layout; the offset DAC, the integrators, the comparator, the bias and vcm blocks and the logic are simulated from the schematic. The conversion bench converts at 0.65 V and 1.15 V. The two mismatch rows are the worst of 40 samples at tt. The limits are the specification's.
 
 | Row | Limit | Worst figure | At |
 |---|---|---|---|
@@ -35,7 +35,7 @@ Every figure below is the worst of the corners tt (1.8 V, 27 C), ss_cold (ss, 1.
 | Stretch: noise (noise_stretch) | at most 30 uV | 26.9 uV | ss_cold |
 | Stretch: nonlinearity (linearity_stretch) | at most 0.25 mV | 0.0539 mV | ss_cold |
 
-Every binding row also holds at the crossings of the specification's ranges on the drawn core (runs/crossings.md). The model, its agreement with the transistors, the decimator, the logic testbench and the logic's flow rows are not built yet, and stand on the open list in `signoff/pending` with every other open item. One whole-circuit run at ss_cold takes 272 s at 0.65 V and 295 s at 1.15 V alone on the machine, within the 300 s limit of the plan but over its 200 s aim, and its codes equal those of a run at reltol 1e-5 at every corner (runs/cpu_time.md). CI on clean clones took 1521 s (commit 0b1d0ad), 1486 s (commit da83430) and 1621 s (commit 7eb1e39), against the 25 minutes aimed at, so that aim stands on the open list.
+Every binding row also holds at the crossings of the specification's ranges on the drawn core (runs/crossings.md). The model, its agreement with the transistors, the decimator, the logic testbench and the logic's flow rows are not built yet, and stand on the open list in `signoff/pending` with every other open item. One whole-circuit run at ss_cold takes 272 s at 0.65 V and 295 s at 1.15 V alone on the machine, within the 300 s limit of the plan but over its 200 s aim, and its codes equal those of a run at reltol 1e-5 at every corner (runs/cpu_time.md). That CI run took 1335 s in all, within the 25 minutes aimed at; the runs before it took 1461 to 1621 s, and the sign-off was then shortened by running the trim staircase as four runs side by side and by reading the offset trim's steered current once a sample (runs/cpu_time.md).
 
 ## The drawn core
 

@@ -40,7 +40,11 @@ Made by `bash .ci/run` on a clean clone of commit 0b1d0ad, with an empty HOME an
 
 The loops bench then became a command bench that opens its converter, integrator and dump sections as three runs side by side (commit da83430). In `signoff run signoff/ph_adc.toml --only faults -j 8` on that commit, which also reran every bench unfaulted, the fault's rerun took 96 s, and the unfaulted benches 22.3 minutes, with the same margins as before.
 
-`bash .ci/run` on a clean clone of commit da83430 (empty HOME, shared folder beside it, 8 cores) exited 0 in 1486 s, of which `signoff run -j 8 signoff/ph_adc.toml` took 1476 s (SIGNOFF OPEN, only the model and logic rows open), with dac, strings and v2i at 36, 32 and 29 s, each SIGNOFF PASS. The CI run made when commit 7eb1e39 landed passed in 1621 s. The time of one CI run therefore moves by more than two minutes from run to run, and 25 minutes is not held with a margin.
+`bash .ci/run` on a clean clone of commit da83430 (empty HOME, shared folder beside it, 8 cores) exited 0 in 1486 s, of which `signoff run -j 8 signoff/ph_adc.toml` took 1476 s (SIGNOFF OPEN, only the model and logic rows open), with dac, strings and v2i at 36, 32 and 29 s, each SIGNOFF PASS. The CI run made when commit 7eb1e39 landed passed in 1621 s. The time of one CI run therefore moves by more than two minutes from run to run, and 25 minutes was not held with a margin.
+
+On a clean clone of commit 2a28c26 (trim_range as four runs), CI exited 0 in 1461 s, of which the macro's sign-off took 1453 s: its specification jobs ran about a fifth slower than in the sign-off alone on the machine the same afternoon (last job ended at 1332 s against 1090 s).
+
+On a clean clone of commit 576d14d (also the offset trim with its steered current taken once a sample), CI exited 0 in 1335 s: the macro's sign-off took 1326 s (1199 s of specification rows, SIGNOFF OPEN with only the model and logic rows open, and 127 s for the planted fault, caught), and dac, strings and v2i took 28, 30 and 23 s beside it, each SIGNOFF PASS. Every figure equals that of the CI run on commit da83430.
 
 ## Job queue of the macro's sign-off
 
