@@ -182,21 +182,18 @@ set wr_vecnames
 
 def setting_lines(bench, name, gain, offset, inputs, both):
     """Control lines for one trim setting at equally spaced inputs, with d at 0 or at both levels."""
-    if both:
-        decisions = f"vd 0 {bench.vdd:g} {bench.vdd:g}"
-    else:
-        decisions = ""
+    decisions = f" vd 0 {bench.vdd:g} {bench.vdd:g}" if both else ""
+    sweep = [] if both else ["alter vd dc = 0"]
     if len(inputs) == 1:
-        sweep = f"alter vel dc = {inputs[0]:.9g}\n" + (f"dc {decisions}" if both else "alter vd dc = 0\nop")
+        sweep += [f"alter vel dc = {inputs[0]:.9g}", f"dc{decisions}" if both else "op"]
     else:
         step = (inputs[-1] - inputs[0]) / (len(inputs) - 1)
-        sweep = ("" if both else "alter vd dc = 0\n") + (f"dc {decisions} " if both else "dc ") + (
-            f"vel {inputs[0]:.9g} {inputs[-1] + 1e-3 * step:.9g} {step:.9g}")
+        sweep += [f"dc{decisions} vel {inputs[0]:.9g} {inputs[-1] + 1e-3 * step:.9g} {step:.9g}"]
     return "\n".join([
         f"* {name}",
         spice_run.alter_sources("gain", spice_run.tap_select_names(), spice_run.tap_levels(gain), bench.vdd),
         spice_run.alter_sources("offset", spice_run.trim_names(), spice_run.trim_levels(offset), bench.vdd),
-        sweep,
+        *sweep,
         "let net = i(vmeter_sum)",
         "let input = v(vin)",
         "let signal = i(vmeter_sig)",

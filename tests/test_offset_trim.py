@@ -183,3 +183,18 @@ def test_main_fails_outside_signoff(monkeypatch):
     for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD"):
         monkeypatch.delenv(name, raising=False)
     assert offset_trim.main() != 0
+
+
+class FakeBench:
+    vdd = 1.8
+
+
+def test_setting_lines_sweep_the_decision_only_when_asked():
+    both = offset_trim.setting_lines(FakeBench(), "steering", 0, 0, (PH_10, PH_4), True).splitlines()
+    assert [line for line in both if line.startswith("dc ")] == [
+        f"dc vd 0 1.8 1.8 vel {PH_10:.9g} {PH_4 + 1e-3 * (PH_4 - PH_10):.9g} {PH_4 - PH_10:.9g}"]
+    assert "alter vd dc = 0" not in both
+    zero = offset_trim.setting_lines(FakeBench(), "untrimmed", 0, 0, (MIDDLE,), False).splitlines()
+    assert zero.index("alter vd dc = 0") < zero.index("op")
+    assert f"alter vel dc = {MIDDLE:.9g}" in zero
+    assert zero[-2].split()[-1] == "decision"
