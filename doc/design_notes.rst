@@ -270,7 +270,7 @@ KLU in the AC and start-up benches
 DC points that each need gmin stepping
    Every point of a DC sweep through a converter starts dynamic gmin stepping, even a
    point 10 nV away from the one before, so each point costs 400 to 1100 Newton
-   iterations: about 2.5 s in the offset trim deck, whose 22 points a sample make it 45 s.
+   iterations: about 2.5 s in the offset trim deck, whose 22 points a sample made it 45 s.
    The smallest deck found that does it is one pass stack alone: four series pfets of
    120/20 um and the 20/1 um cascode, gates from sources at the converter's operating
    point, into 600 kohm. Two stacked pfets with the cascode, or all four without it,
