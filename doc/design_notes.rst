@@ -280,15 +280,6 @@ DC points that each need gmin stepping
    directly, 1e-15, 1e-12 and 1e-11 did not, and in the offset trim deck none did). The
    cause stays open.
 
-Planted fault's rerun the last job of CI
-   The fault's rerun of the loops bench came after every row, and its converter section,
-   whose 18 AC runs each solve their own operating point with gmin stepping, ran about
-   110 s of CI's 127 to 145 s there. The converter section now runs once for each tap
-   index and the integrator section once for each decision, six runs side by side; the
-   margins are the smallest over the runs. At tt alone the bench took 62 s instead of
-   104 s (4.5 CPU minutes either way), with the same margins, and the planted fault still
-   read an integrator 2 margin of 0 degrees.
-
 Offset trim points at both decisions
    Each offset trim sample solved 22 DC points, every setting and input at d = 0 and at
    d = 1, although the difference of the two, the DAC's steered current, depends on

@@ -13,17 +13,6 @@ SECTIONS = {
     "integrators": ("pm_integrator1_deg", "pm_integrator2_deg"),
     "dump": ("pm_dump_deg",),
 }
-# Runs side by side. Each AC run solves its own operating point, so the converter section runs
-# once for each tap index and the integrator section once for each decision, and no run is much
-# longer than the others.
-RUNS = {
-    "v2i_index0": ("v2i", "set loops_indices = ( 0 )"),
-    "v2i_index64": ("v2i", "set loops_indices = ( 64 )"),
-    "v2i_index127": ("v2i", "set loops_indices = ( 127 )"),
-    "integrators_decision0": ("integrators", "set loops_decisions = ( 0 )"),
-    "integrators_decision1": ("integrators", "set loops_decisions = ( 1 )"),
-    "dump": ("dump", ""),
-}
 FIGURE = re.compile(r"^(\w+) = (\S+)$")
 
 
@@ -31,16 +20,14 @@ class LoopsError(Exception):
     pass
 
 
-def deck(bench, section, settings=""):
-    """One section on the modulator, after a control block that sets the run's own variables."""
+def deck(bench, section):
     benches = spice_run.ROOT / "benches"
-    control = f".control\n{settings}\n.endc\n" if settings else ""
     return f"""ph_adc loop gains, {section}
 .include {bench.header}
 .include {bench.netlist}
 .include {benches / "tap_decode.inc"}
 .include {benches / "loops" / "modulator.inc"}
-{control}.include {benches / "loops" / f"{section}.inc"}
+.include {benches / "loops" / f"{section}.inc"}
 .end
 """
 
@@ -68,35 +55,23 @@ def figures(section, log):
     return {name: found[name] for name in SECTIONS[section]}
 
 
-def run(bench, name):
-    section, settings = RUNS[name]
-    return figures(section, spice_run.run(bench.folder, f"loops_{name}", deck(bench, section, settings)))
-
-
-def worst(results):
-    """Smallest margin of each figure over the runs that print it."""
-    margins = {}
-    for found in results.values():
-        for figure, value in found.items():
-            margins[figure] = min(value, margins.get(figure, value))
-    missing = [figure for names in SECTIONS.values() for figure in names if figure not in margins]
-    if missing:
-        raise LoopsError(f"no run printed {', '.join(missing)}")
-    return margins
+def run_section(bench, section):
+    return figures(section, spice_run.run(bench.folder, f"loops_{section}", deck(bench, section)))
 
 
 def main():
     try:
         bench = spice_run.Bench()
-        print(f"loops: corner {bench.corner}, runs {', '.join(RUNS)} side by side", flush=True)
+        print(f"loops: corner {bench.corner}, sections {', '.join(SECTIONS)} side by side", flush=True)
 
-        # Open every run's loops at once
-        with ThreadPoolExecutor(max_workers=len(RUNS)) as pool:
-            jobs = {name: pool.submit(run, bench, name) for name in RUNS}
-            results = {name: job.result() for name, job in jobs.items()}
+        # Open every section's loops at once
+        with ThreadPoolExecutor(max_workers=len(SECTIONS)) as pool:
+            jobs = {section: pool.submit(run_section, bench, section) for section in SECTIONS}
+            results = {section: job.result() for section, job in jobs.items()}
 
-        for name, value in worst(results).items():
-            print(f"{name} = {value:.6g}")
+        for section, found in results.items():
+            for name, value in found.items():
+                print(f"{name} = {value:.6g}")
     except (LoopsError, spice_run.SpiceError) as error:
         print(f"loops: {error}", file=sys.stderr)
         return 1

@@ -53,34 +53,3 @@ def test_main_outside_signoff_fails(monkeypatch, capsys):
         monkeypatch.delenv(name, raising=False)
     assert loops.main() == 1
     assert "run this bench through signoff sim" in capsys.readouterr().err
-
-
-def test_the_worst_margin_of_the_converter_runs_wins():
-    results = {"v2i_index0": {"pm_v2i_deg": 71.2}, "v2i_index64": {"pm_v2i_deg": 70.3},
-               "v2i_index127": {"pm_v2i_deg": 70.9},
-               "integrators_decision0": {"pm_integrator1_deg": 109.0, "pm_integrator2_deg": 74.1},
-               "integrators_decision1": {"pm_integrator1_deg": 110.2, "pm_integrator2_deg": 73.5},
-               "dump": {"pm_dump_deg": 102.0}}
-    assert loops.worst(results) == {"pm_v2i_deg": 70.3, "pm_integrator1_deg": 109.0,
-                                    "pm_integrator2_deg": 73.5, "pm_dump_deg": 102.0}
-
-
-def test_a_figure_that_no_run_printed_fails():
-    with pytest.raises(loops.LoopsError, match="no run printed pm_dump_deg"):
-        loops.worst({"v2i_index0": {"pm_v2i_deg": 71.2},
-                     "integrators": {"pm_integrator1_deg": 109.0, "pm_integrator2_deg": 73.5}})
-
-
-def test_every_split_run_sets_its_own_states():
-    class Bench:
-        header = Path("/run/header.spice")
-        netlist = Path("/run/cells.spice")
-
-    values = {"v2i": [], "integrators": []}
-    for name, (section, settings) in loops.RUNS.items():
-        text = loops.deck(Bench(), section, settings)
-        if section in values:
-            assert text.index("set loops_") < text.index(f"loops/{section}.inc")
-            values[section] += settings.split("(")[1].split(")")[0].split()
-    assert sorted(values["v2i"], key=int) == ["0", "64", "127"]
-    assert sorted(values["integrators"]) == ["0", "1"]

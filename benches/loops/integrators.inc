@@ -5,10 +5,9 @@
 * Drive each integrator at its vcm pin over its state range and both decisions
 * A state shifts x1 from sum and x2 from its input by the same amount. The two integrators are
 * driven in separate runs, because integrator 2 also takes integrator 1's response.
-* The command sets loops_decisions to the decisions of its run (0 and 1 in all).
 set li_runs_1 = ( )
 set li_runs_2 = ( )
-foreach li_decision $loops_decisions
+foreach li_decision 0 1
   alter vdecision_level dc = $li_decision
   foreach li_shift 0 -0.4 0.4
     alter vshift_int1 dc = $li_shift

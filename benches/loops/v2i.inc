@@ -6,9 +6,8 @@
 * The signal converter is measured at gain codes -64, 0 and +63 and at 0.65 V, 0.9 V and 1.15 V.
 * Each state runs the voltage probes, then the current probes, and both converters are probed
 * together, because they share nothing but the bias block.
-* The command sets loops_indices to the tap indices of its run (0, 64 and 127 in all).
 set tian_runs = ( )
-foreach lv_index $loops_indices
+foreach lv_index 0 64 127
   alter vindex dc = $lv_index
   foreach lv_input 0.65 0.9 1.15
     alter velectrode dc = $lv_input

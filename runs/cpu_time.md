@@ -91,12 +91,6 @@ In the same sign-off after the split (same tree but for the four trim_range runs
 
 Samples 30 and 10 are the worst of the 40 for the residual offset and the gain error before trim.
 
-## loops as six runs side by side
-
-Made with `signoff sim signoff/ph_adc.toml loops --corner tt -j 1` on the working tree that followed commit 1bfd658, alone on the machine. With the converter section split into one run for each tap index the bench took 104 s (integrators 93 s, converter runs 39 to 47 s, dump 29 s); with the integrator section also split into one run for each decision it took 62 s (runs of 30 to 49 s) and 4 min 30 s of CPU. Margins at tt in both: converter 70.256, integrator 1 109.75, integrator 2 73.861, dump 103.09 degrees. The same bench with the planted integrator fault applied to a copy of the tree read an integrator 2 margin of 0 degrees (row missed, so the fault is caught) in 60 s.
-
-In the CI run on commit 1bfd658 the fault's rerun took 145 s, 11 s of it extracting the drawn leaves and about 110 s the converter section.
-
 ## trim_range as four runs side by side
 
 Made with `signoff sim signoff/ph_adc.toml trim_range --corner tt -j 1` on the working tree that followed commit 7eb1e39, alone on the machine: code indices 0 to 32, 32 to 64 with the steering check, 64 to 96 and 96 to 127 ran as four transients side by side. The corner took 3 min 16 s (11 min 46 s of CPU), against 5 min 39 s (10 min 49 s of CPU) for the two halves at tt earlier that day with six other benches sharing the machine. The figures equal those of the two halves: gain range 3.6446% down and 3.9964% up, largest gain step 0.062462%, offset range 22.389 mV down and 21.985 mV up, largest offset step 0.35034 mV against 0.35033 mV. The steering check's dump step read 0.0057% instead of 0.088% and its steering error 0.044% instead of 0.067%; neither gates a row.
