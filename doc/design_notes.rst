@@ -280,6 +280,14 @@ DC points that each need gmin stepping
    directly, 1e-15, 1e-12 and 1e-11 did not, and in the offset trim deck none did). The
    cause stays open.
 
+Loops as six runs ran the machine out of memory
+   Splitting the loops bench into six runs side by side (the converter section once for
+   each tap index, the integrator section once for each decision) took it from 104 s to
+   62 s at tt alone, with the same margins. In CI, with every job of the macro's sign-off
+   sharing the 24 GiB, the kernel then killed ngspice runs of about 1 GB each (a trim_range
+   run at tt and the gain drift run at ff_hot), and the sign-off failed. The bench is back
+   to three runs, one a section.
+
 Offset trim points at both decisions
    Each offset trim sample solved 22 DC points, every setting and input at d = 0 and at
    d = 1, although the difference of the two, the DAC's steered current, depends on

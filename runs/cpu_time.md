@@ -91,6 +91,12 @@ In the same sign-off after the split (same tree but for the four trim_range runs
 
 Samples 30 and 10 are the worst of the 40 for the residual offset and the gain error before trim.
 
+## CI runs after the offset trim change
+
+`bash .ci/run` on a clean clone of commit 1bfd658 (the same benches as commit 576d14d) exited 0 in 1502 s: the macro's sign-off took 1493 s (1347 s of specification rows, 145 s for the planted fault, caught), SIGNOFF OPEN with only the model and logic rows open, and dac, strings and v2i each SIGNOFF PASS. The same benches thus took 1335 s and 1502 s in two CI runs an hour apart.
+
+Commit a27a895 then split the loops bench into six runs side by side (62 s instead of 104 s at tt alone, same margins, the planted fault still caught). `bash .ci/run` on a clean clone of it exited 1 in 2033 s with SIGNOFF FAIL: the kernel's out-of-memory killer ended a trim_range run at tt and the gain drift run at ff_hot (ngspice processes of about 1 GB each, with some 40 of them sharing the 24 GiB), so those rows had no value. The split was reverted.
+
 ## trim_range as four runs side by side
 
 Made with `signoff sim signoff/ph_adc.toml trim_range --corner tt -j 1` on the working tree that followed commit 7eb1e39, alone on the machine: code indices 0 to 32, 32 to 64 with the steering check, 64 to 96 and 96 to 127 ran as four transients side by side. The corner took 3 min 16 s (11 min 46 s of CPU), against 5 min 39 s (10 min 49 s of CPU) for the two halves at tt earlier that day with six other benches sharing the machine. The figures equal those of the two halves: gain range 3.6446% down and 3.9964% up, largest gain step 0.062462%, offset range 22.389 mV down and 21.985 mV up, largest offset step 0.35034 mV against 0.35033 mV. The steering check's dump step read 0.0057% instead of 0.088% and its steering error 0.044% instead of 0.067%; neither gates a row.
