@@ -209,7 +209,8 @@ Review of the revised plan
        the planted fault reruns last, opens its three sections side by side. CI took 1486 to
        1621 s on clean clones of commits da83430 to 2a28c26. The trim staircase now runs as
        four runs side by side and the offset trim reads its steered current once a sample,
-       and CI on a clean clone of commit 576d14d took 1335 s.
+       and CI on clean clones of the same benches took 1335 s, 1502 s and 1773 s, so 25
+       minutes is not held (open list).
      - runs/cpu_time.md and the times that CI prints
    * - A crossing at another process or passive corner cannot be an `at` row, and a corner
        added to the main configuration runs every row there.

@@ -35,7 +35,7 @@ Every figure below is the worst of the corners tt (1.8 V, 27 C), ss_cold (ss, 1.
 | Stretch: noise (noise_stretch) | at most 30 uV | 26.9 uV | ss_cold |
 | Stretch: nonlinearity (linearity_stretch) | at most 0.25 mV | 0.0539 mV | ss_cold |
 
-Every binding row also holds at the crossings of the specification's ranges on the drawn core (runs/crossings.md). The model, its agreement with the transistors, the decimator, the logic testbench and the logic's flow rows are not built yet, and stand on the open list in `signoff/pending` with every other open item. One whole-circuit run at ss_cold takes 272 s at 0.65 V and 295 s at 1.15 V alone on the machine, within the 300 s limit of the plan but over its 200 s aim, and its codes equal those of a run at reltol 1e-5 at every corner (runs/cpu_time.md). That CI run took 1335 s in all, within the 25 minutes aimed at; the runs before it took 1461 to 1621 s, and the sign-off was then shortened by running the trim staircase as four runs side by side and by reading the offset trim's steered current once a sample (runs/cpu_time.md).
+Every binding row also holds at the crossings of the specification's ranges on the drawn core (runs/crossings.md). The model, its agreement with the transistors, the decimator, the logic testbench and the logic's flow rows are not built yet, and stand on the open list in `signoff/pending` with every other open item. One whole-circuit run at ss_cold takes 272 s at 0.65 V and 295 s at 1.15 V alone on the machine, within the 300 s limit of the plan but over its 200 s aim, and its codes equal those of a run at reltol 1e-5 at every corner (runs/cpu_time.md). That CI run took 1335 s in all, within the 25 minutes aimed at, after the trim staircase was split into four runs side by side and the offset trim read its steered current once a sample; but CI on the same benches took 1502 s and 1773 s in later runs, so the 25 minutes stand on the open list (runs/cpu_time.md).
 
 ## The drawn core
 

@@ -97,6 +97,8 @@ Samples 30 and 10 are the worst of the 40 for the residual offset and the gain e
 
 Commit a27a895 then split the loops bench into six runs side by side (62 s instead of 104 s at tt alone, same margins, the planted fault still caught). `bash .ci/run` on a clean clone of it exited 1 in 2033 s with SIGNOFF FAIL: the kernel's out-of-memory killer ended a trim_range run at tt and the gain drift run at ff_hot (ngspice processes of about 1 GB each, with some 40 of them sharing the 24 GiB), so those rows had no value. The split was reverted.
 
+`bash .ci/run` on a clean clone of commit c3d27d2 (the same tree as commit 1bfd658) exited 0 in 1773 s: the macro's sign-off took 1762 s (1599 s of specification rows, 162 s for the planted fault, caught), SIGNOFF OPEN with only the model and logic rows open, and dac, strings and v2i took 35, 36 and 29 s, each SIGNOFF PASS. The worst figures equal those of the run on commit 576d14d but for the largest offset trim step (0.35077 mV against 0.35067 mV) and the first integrator's margin (108.95 against 108.93 degrees). The same benches have now taken 1335, 1502 and 1773 s, so CI's time is set as much by the machine as by the benches, and 25 minutes is not held.
+
 ## trim_range as four runs side by side
 
 Made with `signoff sim signoff/ph_adc.toml trim_range --corner tt -j 1` on the working tree that followed commit 7eb1e39, alone on the machine: code indices 0 to 32, 32 to 64 with the steering check, 64 to 96 and 96 to 127 ran as four transients side by side. The corner took 3 min 16 s (11 min 46 s of CPU), against 5 min 39 s (10 min 49 s of CPU) for the two halves at tt earlier that day with six other benches sharing the machine. The figures equal those of the two halves: gain range 3.6446% down and 3.9964% up, largest gain step 0.062462%, offset range 22.389 mV down and 21.985 mV up, largest offset step 0.35034 mV against 0.35033 mV. The steering check's dump step read 0.0057% instead of 0.088% and its steering error 0.044% instead of 0.067%; neither gates a row.
