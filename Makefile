@@ -34,16 +34,20 @@ build/layout/%.gds: layout/%.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/$*.tcl < /dev/null
 	@test -s $@ || { echo "magic wrote no layout for $*"; exit 1; }
 
-# Synthesize the logic and write it as kit cells
-logic: build/logic/ph_adc_logic.spice
+# Synthesize the logic and write each netlist as kit cells
+LOGIC := sequencer trim_decoder
+sequencer_PORTS := clk reset decision rst rst_b bitstream last_period
+trim_decoder_PORTS := gain_trim offset_trim sel_lo sel_lo_b sel_hi sel_hi_b trim_b
 
-build/logic/ph_adc_logic.json: $(RTL) rtl/synth.ys
+logic: $(LOGIC:%=build/logic/%.spice)
+
+build/logic/sequencer.json build/logic/trim_decoder.json &: $(RTL) rtl/synth.ys
 	@mkdir -p build/logic
 	cp $(CELL_LIB) build/logic/cells.lib
 	yosys -q -s rtl/synth.ys -l build/logic/yosys.log
 
-build/logic/ph_adc_logic.spice: build/logic/ph_adc_logic.json scripts/logic_to_spice.py
-	python3 scripts/logic_to_spice.py $< $(CELL_SPICE) $@ --top ph_adc_logic
+build/logic/%.spice: build/logic/%.json scripts/logic_to_spice.py
+	python3 scripts/logic_to_spice.py $< $(CELL_SPICE) $@ --top $* --ports $($*_PORTS)
 
 # Run the project's own tests
 test:

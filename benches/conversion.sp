@@ -25,7 +25,7 @@ foreach input 0.65 1.15
   let vcm = v(xdut.xmodulator.vcm)
   let supply = -i(vdd)
   wrdata conversion_{$input}.txt clk rst bitstream decision electrode x1 x2 vcm supply
-  rusage time
+  rusage time totiter traniter accept rejected equations
 end
 .endc
 .end

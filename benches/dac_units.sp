@@ -48,16 +48,18 @@ let fixed = i(vmeter_sum) + signal
 let steered = i(vmeter_dump)
 echo diode $&diode A, fixed $&fixed A, steered $&steered A
 echo signal $&signal A, offset feed $&i(vmeter_iunit) A
-let fixed_error = 100*abs(fixed/diode/0.30 - 1)
-let steered_error = 100*abs(steered/diode/0.95 - 1)
-echo fixed error $&fixed_error %, steered error $&steered_error %
 
-* Fail the run unless both bench currents arrived and both groups sink
-if diode < 1.9e-6 | diode > 2.1e-6 | signal < 1.4e-6 | fixed <= 0 | steered <= 0
+* Fail the run unless both bench currents arrived
+if diode < 1.9e-6 | diode > 2.1e-6 | signal < 1.4e-6
   echo the operating point is not the one measured
   quit 1
 end
-let worst = max(fixed_error, steered_error)
-echo "ratio_error_pct = $&worst"
+let unit_diode = diode
+let unit_fixed = fixed
+let unit_steered = steered
+
+* Report the run's iterations and time
+rusage time totiter traniter accept rejected equations
 .endc
+.include measure/unit_ratio.inc
 .end

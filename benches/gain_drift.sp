@@ -1,6 +1,6 @@
 converter gain drift
 .include held_modulator.inc
-.include tap_decode.inc
+.include ../build/logic/trim_decoder.spice
 .include three_codes.inc
 
 .option klu
@@ -12,21 +12,15 @@ save i(vmeter_sig_m64) i(vmeter_sig_z0) i(vmeter_sig_p63) i(vmeter_ref_m64) i(vm
 * Tighten the tolerance far below the default, because the drift sought is some ppm.
 option reltol=1e-6 abstol=1e-15
 dc velectrode 0.65 1.15 0.5 temp 0 70 70
-set worst = 0
-
-* Compare the gains, each the signal slope over the span times 1.2 V over the reference current
 foreach code m64 z0 p63
-  let signal = i(vmeter_sig_$code)
-  let reference = i(vmeter_ref_$code)
-  let cold = 1.2*(signal[1] - signal[0])/0.5/reference[0]
-  let hot = 1.2*(signal[3] - signal[2])/0.5/reference[2]
-  let change = 100*abs(hot/cold - 1)
-  echo code $code gain at 0 C $&cold at 70 C $&hot change $&change %
-  if change > $worst
-    set worst = "$&change"
-  end
+  let drift_signal_$code = i(vmeter_sig_$code)
+  let drift_reference_$code = i(vmeter_ref_$code)
 end
+set drift_names = ( m64 z0 p63 )
+set drift_span_v = 0.5
 
-echo "change_pct = $worst"
+* Report the run's iterations and time
+rusage time totiter traniter accept rejected equations
 .endc
+.include measure/drift.inc
 .end

@@ -1,6 +1,6 @@
 signal converter linearity
 .include held_modulator.inc
-.include tap_decode.inc
+.include ../build/logic/trim_decoder.spice
 .include three_codes.inc
 
 .option klu
@@ -17,6 +17,9 @@ foreach code m64 z0 p63
   let fit_current_$code = i(vmeter_sig_$code)
 end
 set fit_names = ( m64 z0 p63 )
+
+* Report the run's iterations and time
+rusage time totiter traniter accept rejected equations
 .endc
 .include measure/endpoint_fit.inc
 .end

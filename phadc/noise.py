@@ -174,17 +174,23 @@ vprobe vin electrode_node dc 0 ac 1
 vref_source ref_source 0 dc 1.2
 rref_source ref_source vref 100 noisy=0
 
+* Trim pins and decoder at codes 0
+{spice_run.trim_decoder(0, 0)}
 * Converters at gain code 0
-{spice_run.front_end(0)}
+{spice_run.front_end()}
 * DAC and offset DAC at code 0, with meters on the converter copies
 vmeter_sig sig_out dac_sig dc 0
 vmeter_ref ref_out dac_iref dc 0
 xdac vdd 0 dac_iref sum dump dac_sig d d_b rst rst_b iunit dac
-{spice_run.offset_dac(0)}
-vd d 0 dc 0
-vd_b d_b 0 dc {{vdd}}
-vrst rst 0 dc 0
-vrst_b rst_b 0 dc {{vdd}}
+{spice_run.offset_dac()}
+vd d_level 0 dc 0
+vd_b d_b_level 0 dc {{vdd}}
+vlogic_low logic_low 0 dc 0
+vlogic_high logic_high 0 dc {{vdd}}
+rd d_level d 1k noisy=0
+rd_b d_b_level d_b 1k noisy=0
+rrst logic_low rst 1k noisy=0
+rrst_b logic_high rst_b 1k noisy=0
 
 * First integrator with its C1, and the vcm block
 * The inductor closes the integrator's loop at DC only, so that it has an operating point.

@@ -10,7 +10,7 @@ from phadc import waveform
 
 ROOT = Path(__file__).resolve().parents[1]
 FRONT_END = ROOT / "spice" / "front_end.spice"
-MIDDLE_TAP = 64
+TRIM_DECODER = ROOT / "build" / "logic" / "trim_decoder.spice"
 TRIM_BITS = 7
 
 # Same settings as signoff's own runs, with more digits for echoed results
@@ -52,13 +52,14 @@ class Bench:
             raise SpiceError(f"SIGNOFF_VDD is {environ['SIGNOFF_VDD']!r}") from error
         if not math.isfinite(self.vdd) or not 1.0 < self.vdd < 2.5:
             raise SpiceError(f"SIGNOFF_VDD is {self.vdd}")
-        for path in (self.header, self.netlist):
+        for path in (self.header, self.netlist, TRIM_DECODER):
             if not path.is_file():
                 raise SpiceError(f"{path} is missing")
         self.folder.mkdir(parents=True, exist_ok=True)
 
     def includes(self):
-        return f".include {self.header}\n.include {self.netlist}\n.include {FRONT_END}\n"
+        return (f".include {self.header}\n.include {self.netlist}\n.include {FRONT_END}\n"
+                f".include {TRIM_DECODER}\n")
 
 
 def run(folder, name, deck):
@@ -80,10 +81,6 @@ def run(folder, name, deck):
     return text
 
 
-def bus(name, count):
-    return [f"{name}[{index}]" for index in range(count)]
-
-
 def wrap(words, indent="+ ", width=100):
     """SPICE continuation lines from a list of words."""
     lines, line = [], ""
@@ -97,72 +94,63 @@ def wrap(words, indent="+ ", width=100):
     return "\n".join(lines)
 
 
-def tap_levels(gain_code):
-    """Levels of sel_lo, sel_lo_b, sel_hi and sel_hi_b, in port order, as 0 or 1."""
-    if not -64 <= gain_code <= 63:
-        raise ValueError(f"gain code {gain_code} is out of range")
-    tap = gain_code + MIDDLE_TAP
-    low = [1 if index == tap % 8 else 0 for index in range(8)]
-    high = [1 if index == tap // 8 else 0 for index in range(16)]
-    return low + [1 - level for level in low] + high + [1 - level for level in high]
-
-
-def trim_levels(code):
-    """Levels of trim[0..6] and trim_b[0..6] for a two's complement code, as 0 or 1."""
+def code_bits(code):
+    """Bits 0 to 6 of a two's complement trim code, as 0 or 1."""
     if not -64 <= code <= 63:
-        raise ValueError(f"offset code {code} is out of range")
+        raise ValueError(f"trim code {code} is out of range")
     word = code % (1 << TRIM_BITS)
-    bits = [(word >> index) & 1 for index in range(TRIM_BITS)]
-    return bits + [1 - bit for bit in bits]
+    return [(word >> index) & 1 for index in range(TRIM_BITS)]
+
+
+def trim_pin_names():
+    return [f"gain_trim_{index}" for index in range(TRIM_BITS)] + [
+        f"offset_trim_{index}" for index in range(TRIM_BITS)]
 
 
 def tap_select_names():
-    return bus("sel_lo", 8) + bus("sel_lo_b", 8) + bus("sel_hi", 16) + bus("sel_hi_b", 16)
+    return ([f"sel_lo_{index}" for index in range(8)] + [f"sel_lo_b_{index}" for index in range(8)]
+            + [f"sel_hi_{index}" for index in range(16)] + [f"sel_hi_b_{index}" for index in range(16)])
 
 
-def trim_names():
-    return bus("trim", TRIM_BITS) + bus("trim_b", TRIM_BITS)
+def trim_decoder(gain_code=0, offset_code=0):
+    """The trim decoder, each of its pins driven through 1 kohm from a DC source at 0 or vdd.
 
-
-def static_sources(prefix, names, levels):
-    """One DC source a logic line, at vss or vdd."""
+    Nodes: sel_lo_*, sel_lo_b_*, sel_hi_*, sel_hi_b_* (tap selects), offset_trim_* and trim_b_*
+    (offset DAC word). The level sources are named v<pin>_level, for alter_trim.
+    """
+    levels = code_bits(gain_code) + code_bits(offset_code)
     lines = []
-    for name, level in zip(names, levels):
-        node = f"{prefix}_{name}"
-        lines.append(f"v{node.replace('[', '_').replace(']', '')} {node} 0 dc {{{level}*vdd}}")
-    return "\n".join(lines)
+    for pin, level in zip(trim_pin_names(), levels):
+        lines.append(f"v{pin}_level {pin}_level 0 dc {{{level}*vdd}}")
+        lines.append(f"r{pin} {pin}_level {pin} 1k")
+    trim_b = [f"trim_b_{index}" for index in range(TRIM_BITS)]
+    lines.append(wrap(["xtrim_decoder"] + trim_pin_names() + tap_select_names() + trim_b
+                      + ["vdd", "0", "trim_decoder"]))
+    return "\n".join(lines) + "\n"
 
 
-def alter_sources(prefix, names, levels, vdd):
-    """Control lines that set the DC sources of static_sources to new levels."""
-    return "\n".join(
-        f"alter v{prefix}_{name.replace('[', '_').replace(']', '')} dc = {level * vdd:g}"
-        for name, level in zip(names, levels))
+def alter_trim(gain_code, offset_code, vdd):
+    """Control lines that set the trim pins of trim_decoder to new codes."""
+    levels = code_bits(gain_code) + code_bits(offset_code)
+    return "\n".join(f"alter v{pin}_level dc = {level * vdd:g}"
+                     for pin, level in zip(trim_pin_names(), levels))
 
 
-def front_end(gain_code=0):
-    """Both converters of the front end, with the tap selects from DC sources.
+def front_end():
+    """Both converters of the front end, on the tap selects of trim_decoder.
 
     Nodes: vin and vref (the OTA inputs), ib_sig and ib_ref (bias), sig_out and ref_out
     (copy drains).
     """
-    selects = [f"gain_{name}" for name in tap_select_names()]
-    lines = [
-        wrap(["xfront_end", "vdd", "0", "vin", "vref", "ib_sig", "ib_ref", "sig_out", "ref_out"]
-             + selects + ["front_end"]),
-        static_sources("gain", tap_select_names(), tap_levels(gain_code)),
-    ]
-    return "\n".join(lines) + "\n"
+    return wrap(["xfront_end", "vdd", "0", "vin", "vref", "ib_sig", "ib_ref", "sig_out", "ref_out"]
+                + tap_select_names() + ["front_end"]) + "\n"
 
 
-def offset_dac(code=0, sum_node="sum"):
-    """Offset DAC between iunit, a summing node and dump, with its trim word from DC sources."""
-    pins = [f"offset_{name}" for name in trim_names()]
-    lines = [
-        wrap(["xoffset_dac", "vdd", "0", "iunit", sum_node, "dump"] + pins + ["offset_dac"]),
-        static_sources("offset", trim_names(), trim_levels(code)),
-    ]
-    return "\n".join(lines) + "\n"
+def offset_dac(sum_node="sum"):
+    """Offset DAC between iunit, a summing node and dump, on the trim word of trim_decoder."""
+    word = [f"offset_trim_{index}" for index in range(TRIM_BITS)] + [
+        f"trim_b_{index}" for index in range(TRIM_BITS)]
+    return wrap(["xoffset_dac", "vdd", "0", "iunit", sum_node, "dump"] + word + ["offset_dac"]) + "\n"
 
 
 def read_columns(path):

@@ -37,16 +37,26 @@ def bit_name(name, index, width):
     return f"{name}_{index}" if width > 1 else name
 
 
-def convert(netlist, ports, top):
+def convert(netlist, ports, top, port_order=None):
     modules = netlist.get("modules")
     if not isinstance(modules, dict) or top not in modules:
         raise NetlistError(f"module {top} is not in the netlist")
     module = modules[top]
+    module_ports = module.get("ports", {})
+    if not isinstance(module_ports, dict):
+        raise NetlistError(f"the ports of {top} are garbled")
+
+    # Put the ports in the order asked for, since Yosys may reorder them
+    if port_order is not None:
+        if sorted(port_order) != sorted(module_ports):
+            raise NetlistError(f"ports {' '.join(port_order)} do not match the ports of {top}: "
+                               f"{' '.join(module_ports)}")
+        module_ports = {port: module_ports[port] for port in port_order}
 
     # Name every bit after its port, else after a net
     names = {}
     order = []
-    for port, body in module.get("ports", {}).items():
+    for port, body in module_ports.items():
         bits = body.get("bits")
         if not isinstance(bits, list) or body.get("direction") not in ("input", "output", "inout"):
             raise NetlistError(f"port {port} is garbled")
@@ -95,11 +105,12 @@ def main(argv=None):
     parser.add_argument("kit", type=Path, help="the kit's cell SPICE netlist")
     parser.add_argument("output", type=Path)
     parser.add_argument("--top", required=True)
+    parser.add_argument("--ports", nargs="+", help="the top's ports in the order of the subcircuit")
     args = parser.parse_args(argv)
     try:
         netlist = json.loads(args.netlist.read_text())
         ports = kit_ports(args.kit.read_text())
-        text = convert(netlist, ports, args.top)
+        text = convert(netlist, ports, args.top, args.ports)
     except (OSError, json.JSONDecodeError, NetlistError, AttributeError, TypeError) as error:
         print(f"logic_to_spice: {error}", file=sys.stderr)
         return 1

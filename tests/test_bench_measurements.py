@@ -118,3 +118,24 @@ def test_settling_times_exponential_currents(tmp_path):
     assert figures["settle_us_fast"][2] == 150
     assert figures["settle_us"][2:] == [150, 150, 150]
     assert "vector settle_current_absent is not available" in output
+
+
+def test_drift_of_known_temperature_coefficients(tmp_path):
+    output, figures = run_deck("drift_known.sp", tmp_path)
+
+    # tc1 of 1e-4 and -4e-4 give (1 - 27 tc1)/(1 + 43 tc1) - 1, the larger in either order
+    assert figures["change_pct"] == [pytest.approx(2.8490, abs=2e-4), pytest.approx(2.8490, abs=2e-4)]
+    assert "slow gain at 0 C 1.00271 at 70 C 0.995718 change 0.697" in output
+
+    # A converter without currents, or a sweep at one temperature, gives no figure
+    assert "no change_pct because 1 of 2 converters were computed" in output
+    assert "no change_pct because 0 of 1 converters were computed" in output
+
+
+def test_unit_ratios_of_known_currents(tmp_path):
+    output, figures = run_deck("unit_ratio_known.sp", tmp_path)
+
+    # Fixed 0.5% low and steered 1% high, then the errors moved to the other group
+    assert figures["ratio_error_pct"] == [pytest.approx(1.0, abs=1e-4), pytest.approx(2.0, abs=1e-4)]
+    assert "a group does not sink current" in output
+    assert "did not give one current for each group" in output

@@ -57,3 +57,16 @@ def test_missing_and_garbled_files_fail(tmp_path):
                                  str(tmp_path / "out.spice"), "--top", "pair"], capture_output=True, text=True)
         assert result.returncode == 1
         assert not (tmp_path / "out.spice").exists()
+
+
+def test_port_order_as_asked():
+    netlist, ports = load()
+    text = logic_to_spice.convert(netlist, ports, "pair", ["y", "a"])
+    assert text.splitlines()[0] == ".subckt pair y_0 y_1 a vdd vss"
+
+
+def test_port_order_that_misses_a_port_fails():
+    netlist, ports = load()
+    for order in (["a"], ["a", "y", "z"], ["a", "a"]):
+        with pytest.raises(logic_to_spice.NetlistError):
+            logic_to_spice.convert(netlist, ports, "pair", order)
