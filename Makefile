@@ -7,7 +7,7 @@ RTL := $(wildcard rtl/*.sv)
 LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 export TMPDIR := /tmp
 
-.PHONY: all netlists logic test plots two-conversions crossings clean
+.PHONY: all netlists logic test plots two-conversions crossings strings-metal clean
 
 all: netlists logic layout
 
@@ -68,6 +68,18 @@ CROSSING_CORNERS := ss_cold_low,ff_hot_low_vdd,ff_hot_high,fs_cold,sf_cold
 
 crossings: all
 	signoff sim crossings/ph_adc_crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) -j 4 --out build/crossings
+
+# Check the strings' metal at DC from a resistance extraction (see runs/strings_metal.md)
+STRINGS_METAL := build/strings_metal
+
+strings-metal: build/layout/strings.gds build/xschem/strings.spice scripts/strings_heads.tcl
+	@rm -rf $(STRINGS_METAL) && mkdir -p $(STRINGS_METAL)/heads
+	sed 's/^layout = .*/&\nparasitics = "rc"/' signoff/strings.toml > $(STRINGS_METAL)/strings_rc.toml
+	signoff extract $(STRINGS_METAL)/strings_rc.toml strings --out $(STRINGS_METAL)/extract --to $(STRINGS_METAL)
+	cd $(STRINGS_METAL)/heads && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/scripts/strings_heads.tcl < /dev/null
+	@test -s $(STRINGS_METAL)/heads/heads.spice || { echo "magic wrote no head probe"; exit 1; }
+	python3 -m phadc.strings_metal $(STRINGS_METAL)/strings.spice --heads $(STRINGS_METAL)/heads/heads.spice \
+		--out $(STRINGS_METAL)/solve --record runs/strings_metal.md
 
 clean:
 	rm -rf build

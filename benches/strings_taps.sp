@@ -10,19 +10,19 @@ roff select_low off 1k
 * Gain codes -64, 0 and +63, each on its own copy of the leaf
 * Each copy is named by its tap index, the code plus 64, which selects sel_lo[index%8] and
 * sel_hi[index/8].
-xindex0 vdd 0 sig_0 sense_0 ref_0
+xindex0 vdd 0 0 sig_0 sense_0 ref_0 ref_sense_0
 + off off off off off off off on
 + on on on on on on on off
 + off off off off off off off off off off off off off off off on
 + on on on on on on on on on on on on on on on off
 + strings
-xindex64 vdd 0 sig_64 sense_64 ref_64
+xindex64 vdd 0 0 sig_64 sense_64 ref_64 ref_sense_64
 + off off off off off off off on
 + on on on on on on on off
 + off off off off off off off on off off off off off off off off
 + on on on on on on on off on on on on on on on on
 + strings
-xindex127 vdd 0 sig_127 sense_127 ref_127
+xindex127 vdd 0 0 sig_127 sense_127 ref_127 ref_sense_127
 + on off off off off off off off
 + off on on on on on on on
 + on off off off off off off off off off off off off off off off
@@ -66,7 +66,7 @@ set worst = 0
 let measured = 0
 foreach index 0 64 127
   let nominal = (16*base + $index*segment)/(16*base + 64*segment)
-  let ratio = v(sense_$index)/v(ref_$index)
+  let ratio = v(sense_$index)/v(ref_sense_$index)
   let error = 100*abs(ratio/nominal - 1)
   echo tap index $index ratio $&ratio nominal $&nominal error $&error %
   if error >= 0

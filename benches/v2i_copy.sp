@@ -10,8 +10,8 @@ velectrode electrode 0 0.9
 rsource electrode vin 10meg
 csource vin 0 20p
 
-* Converter with sense tied to top, as the reference converter runs
-xdut vdd 0 ibias vin top top out v2i
+* Converter sensing the string's head apart from its force point, as the reference converter runs
+xdut vdd 0 ibias vin string top out v2i
 
 * String stand-in, about 600 kohm as the string at its middle tap
 vmeter_string top string 0

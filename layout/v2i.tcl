@@ -177,27 +177,32 @@ proc bridges {name} {
 }
 
 # Floorplan
-# The pfets stand in four rows under one n-well and the nfets in one band below it, with two
-# degeneration resistors under the band. Strips rise to metal2 tracks above their row, gates
+# The pfets stand in four rows under one n-well and the nfets in one band below it, with the two
+# degeneration resistors, as four snakes, under the band. Strips rise to metal2 tracks above their row, gates
 # leave through the bar under it, and metal3 spines join the tracks of a net.
 set x_ring_left 0.0
 
-# Pass and copy stacks, interdigitated as Q P P Q Q P P Q with a two-finger dummy at each end
-# Each 120 um device is two single 60 um fingers with an n-tap between them, because the shared
-# drain of a two-finger device would lie 21 um from the nearest tap, beyond the 15 um latch-up reach.
+# Pass and copy stacks, first fingers as Q1 P1 P2 Q2 Q3 P3 P4 Q4 and second fingers in the mirror
+# order, so that every device of every level has its centroid at the stack's centre, with a
+# two-finger dummy at each end
+# Each 120 um device is two single 60 um fingers with an n-tap between every two fingers, because
+# the shared drain of a two-finger device would lie 21 um from the nearest tap, beyond the 15 um
+# latch-up reach.
 puts "v2i: pass and copy stacks"
 
-# Mirror the second finger so that the drains face
+# List a dummy's two fingers, the second mirrored
 proc fingers {source drain gate} {
     list [list pfet 60 20 $source $drain $gate] [list pfet 60 20 $drain $source $gate]
 }
 
-# List a dummy, Q1 P1 P2 Q2 Q3 P3 P4 Q4 and a dummy
-set stack [fingers vdd vdd vdd]
+# List a dummy, the first fingers, the mirrored second fingers and a dummy
+set first {}
+set second {}
 foreach {source drain} {vdd qu vdd pu pu pm qu qm qm ql pm pl pl pd ql qd} {
-    lappend stack {*}[fingers $source $drain gate]
+    lappend first [list pfet 60 20 $source $drain gate]
+    set second [linsert $second 0 [list pfet 60 20 $drain $source gate]]
 }
-lappend stack {*}[fingers vdd vdd vdd]
+set stack [concat [fingers vdd vdd vdd] $first $second [fingers vdd vdd vdd]]
 row stack 1.5 0.0 $stack 1.6
 # The 1.6 um gaps hold the n-taps that stand between the stack fingers.
 bar stack 2 17
@@ -291,7 +296,7 @@ tracks cascodes $upper_tracks
 # Degeneration resistors as snakes, with both ends on one side facing their tracks
 # The finger count and length give the schematic's length in Magic's extraction, which counts
 # each bend and head.
-set resistor_tracks {sa -60.9 sb -61.6 sn -62.3 vss -63.0}
+set resistor_tracks {am -59.5 bm -60.2 sa -60.9 sb -61.6 sn -62.3 vss -63.0}
 proc resistor {x y_end facing fingers l left right} {
     global resistor_tracks
     set cell [device sky130_fd_pr__res_high_po_0p35 $fingers $l]
@@ -309,10 +314,13 @@ proc resistor {x y_end facing fingers l left right} {
     }
 }
 
-# RMA and RMB side by side under the band, RND in the band beside the cascodes
+# RMA and RMB under the band, each as two snakes in series, placed A B B A; RND in the band
+# beside the cascodes
 puts "v2i: degeneration resistors"
-resistor 60.82 -64.2 up 140 11.33 sa vss
-resistor 178.46 -64.2 up 140 11.33 sb vss
+resistor 32.19 -64.2 up 70 11.36 sa am
+resistor 91.755 -64.2 up 70 11.36 sb bm
+resistor 151.325 -64.2 up 70 11.36 bm vss
+resistor 210.895 -64.2 up 70 11.36 am vss
 resistor 209.44 $y_nfet down 68 17.58 sn vss
 
 # Tap rings and bars

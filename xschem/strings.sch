@@ -6,10 +6,12 @@ S {}
 E {}
 T {Strings and tap multiplexer} -400 -100 0 0 0.4 0.4 {}
 C {devices/iopin.sym} -400 0 0 0 {name=p1 lab=vdd}
-C {devices/iopin.sym} -400 20 0 0 {name=p2 lab=vss}
+C {devices/iopin.sym} -400 20 0 0 {name=p2 lab=vss_body}
+C {devices/iopin.sym} -480 20 0 0 {name=p54 lab=vss_foot}
 C {devices/iopin.sym} -400 40 0 0 {name=p3 lab=sig_top}
 C {devices/iopin.sym} -400 60 0 0 {name=p4 lab=sig_sense}
 C {devices/iopin.sym} -400 80 0 0 {name=p5 lab=ref_top}
+C {devices/iopin.sym} -480 80 0 0 {name=p55 lab=ref_sense}
 C {devices/iopin.sym} -400 100 0 0 {name=p6 lab=sel_lo[7]}
 C {devices/iopin.sym} -400 120 0 0 {name=p7 lab=sel_lo[6]}
 C {devices/iopin.sym} -400 140 0 0 {name=p8 lab=sel_lo[5]}
@@ -61,25 +63,26 @@ C {devices/iopin.sym} -400 1040 0 0 {name=p53 lab=sel_hi_b[0]}
 T {Signal string} 0 -100 0 0 0.3 0.3 {}
 C {sky130_fd_pr/res_high_po_1p41.sym} 0 0 0 0 {name=RBS[15:0] L=155.125 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 0 -30 0 0 {name=l1 lab=t[0],bs[15:1]}
-C {devices/lab_pin.sym} 0 30 0 0 {name=l2 lab=bs[15:1],vss}
-C {devices/lab_pin.sym} -20 0 0 0 {name=l3 lab=vss}
+C {devices/lab_pin.sym} 0 30 0 0 {name=l2 lab=bs[15:1],vss_foot}
+C {devices/lab_pin.sym} -20 0 0 0 {name=l3 lab=vss_body}
 T {16 base units of 36.06 kohm, 576.96 kohm below tap t[0]} 20 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_5p73.sym} 0 200 0 0 {name=RSS[127:0] L=5.063 model=res_high_po_5p73 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 0 170 0 0 {name=l4 lab=sig_top,t[127:1]}
 C {devices/lab_pin.sym} 0 230 0 0 {name=l5 lab=t[127:0]}
-C {devices/lab_pin.sym} -20 200 0 0 {name=l6 lab=vss}
+C {devices/lab_pin.sym} -20 200 0 0 {name=l6 lab=vss_body}
 T {trim segments of 360 ohm, a 0.06% step of 600 kohm, wide so the heads weigh little} 20 180 0 0 0.2 0.2 {}
 T {Reference string} 0 400 0 0 0.3 0.3 {}
 C {sky130_fd_pr/res_high_po_1p41.sym} 0 500 0 0 {name=RBR[15:0] L=155.125 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 0 470 0 0 {name=l7 lab=r[0],br[15:1]}
-C {devices/lab_pin.sym} 0 530 0 0 {name=l8 lab=br[15:1],vss}
-C {devices/lab_pin.sym} -20 500 0 0 {name=l9 lab=vss}
+C {devices/lab_pin.sym} 0 530 0 0 {name=l8 lab=br[15:1],vss_foot}
+C {devices/lab_pin.sym} -20 500 0 0 {name=l9 lab=vss_body}
 T {base units equal to the signal string's} 20 480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_5p73.sym} 0 700 0 0 {name=RSR[63:0] L=5.063 model=res_high_po_5p73 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 0 670 0 0 {name=l10 lab=ref_top,r[63:1]}
-C {devices/lab_pin.sym} 0 730 0 0 {name=l11 lab=r[63:0]}
-C {devices/lab_pin.sym} -20 700 0 0 {name=l12 lab=vss}
-T {64 segments equal to the signal string's, so code 0 matches the reference} 20 680 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_5p73.sym} 0 700 0 0 {name=RSR[64:0] L=5.063 model=res_high_po_5p73 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 0 670 0 0 {name=l10 lab=ref_top,ref_sense,r[63:1]}
+C {devices/lab_pin.sym} 0 730 0 0 {name=l11 lab=ref_sense,r[63:0]}
+C {devices/lab_pin.sym} -20 700 0 0 {name=l12 lab=vss_body}
+T {64 segments equal to the signal string's, so code 0 matches the reference, sensed at ref_sense} 20 680 0 0 0.2 0.2 {}
+T {RSR[64] feeds the sensed head, as the signal string's top segment sits above tap t[127]} 20 760 0 0 0.2 0.2 {}
 T {Tap multiplexer} 800 -100 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 0 0 0 {name=MLN[127:0] L=0.15 W=1 nf=1 mult=1
 ad=0.29 pd=2.58 as=0.29 ps=2.58
@@ -87,7 +90,7 @@ nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 820 -30 0 0 {name=l13 lab=t[127:0]}
 C {devices/lab_pin.sym} 820 30 0 0 {name=l14 lab=g[15:0]*8}
 C {devices/lab_pin.sym} 780 0 0 0 {name=l15 lab=16*sel_lo[7:0]}
-C {devices/lab_pin.sym} 820 0 0 0 {name=l16 lab=vss}
+C {devices/lab_pin.sym} 820 0 0 0 {name=l16 lab=vss_body}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 0 0 0 {name=MLP[127:0] L=0.35 W=1 nf=1 mult=1
 ad=0.29 pd=2.58 as=0.29 ps=2.58
 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -103,7 +106,7 @@ nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 820 270 0 0 {name=l21 lab=g[15:0]}
 C {devices/lab_pin.sym} 820 330 0 0 {name=l22 lab=sig_sense}
 C {devices/lab_pin.sym} 780 300 0 0 {name=l23 lab=sel_hi[15:0]}
-C {devices/lab_pin.sym} 820 300 0 0 {name=l24 lab=vss}
+C {devices/lab_pin.sym} 820 300 0 0 {name=l24 lab=vss_body}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 300 0 0 {name=MHP[15:0] L=0.35 W=1 nf=1 mult=1
 ad=0.29 pd=2.58 as=0.29 ps=2.58
 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
