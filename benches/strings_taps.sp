@@ -58,30 +58,18 @@ set num_threads=1
 option reltol=1e-7 vntol=1e-10 abstol=1e-16
 op
 
-* Compare each tap's ratio with the units' own
-let base = v(unit_base)
-let segment = v(unit_segment)
-echo base unit $&base V, segment $&segment V at 1 uA
-set worst = 0
-let measured = 0
+* Hand the units and each tap's voltages to the measurement
+let tap_base = v(unit_base)
+let tap_segment = v(unit_segment)
+echo base unit $&tap_base V, segment $&tap_segment V at 1 uA
 foreach index 0 64 127
-  let nominal = (16*base + $index*segment)/(16*base + 64*segment)
-  let ratio = v(sense_$index)/v(ref_sense_$index)
-  let error = 100*abs(ratio/nominal - 1)
-  echo tap index $index ratio $&ratio nominal $&nominal error $&error %
-  if error >= 0
-    let measured = measured + 1
-  end
-  if error > $worst
-    set worst = "$&error"
-  end
+  let tap_sense_$index = v(sense_$index)
+  let tap_ref_$index = v(ref_sense_$index)
 end
+set tap_indices = ( 0 64 127 )
 
-* Fail the run unless all three codes gave a number
-if measured < 3
-  echo only $&measured of 3 codes gave a number
-  quit 1
-end
-echo "ratio_error_pct = $worst"
+* Report the run's iterations and time
+rusage time totiter traniter accept rejected equations
 .endc
+.include measure/tap_ratio.inc
 .end

@@ -23,32 +23,20 @@ vsum sum 0 0.85
 
 .control
 set num_threads=1
-save i(vmeter_string) i(vmeter_out) v(top)
+save i(vmeter_string) i(vmeter_out) v(electrode)
 
-* Compare the copy with the string current at each input
+* Sweep the three inputs
 * Tighten the tolerance, because the error sought is some ppm of the current.
 option reltol=1e-6 abstol=1e-15
-set worst = -1
-foreach input 0.65 0.9 1.15
-  alter velectrode dc = $input
-  op
-  let string_current = i(vmeter_string)
-  let copy_current = i(vmeter_out)
-  let expected = $input/600k
-  if string_current < 0.8*expected or string_current > 1.25*expected
-    echo string current $&string_current A is off the expected $&expected A at vin $input V
-    quit 1
-  end
-  let error = 100*abs(copy_current/string_current - 1)
-  echo vin $input V top $&v(top) V string $&string_current A copy $&copy_current A error $&error %
-  if error > $worst
-    set worst = "$&error"
-  end
-end
-if $worst < 0
-  echo no input was measured
-  quit 1
-end
-echo "copy_error_pct = $worst"
+dc velectrode 0.65 1.1501 0.25
+let copy_input = v(electrode)
+let copy_string = i(vmeter_string)
+let copy_out = i(vmeter_out)
+let copy_expected = copy_input/600k
+set copy_count = 3
+
+* Report the run's iterations and time
+rusage time totiter traniter accept rejected equations
 .endc
+.include measure/copy_ratio.inc
 .end

@@ -139,3 +139,21 @@ def test_unit_ratios_of_known_currents(tmp_path):
     assert figures["ratio_error_pct"] == [pytest.approx(1.0, abs=1e-4), pytest.approx(2.0, abs=1e-4)]
     assert "a group does not sink current" in output
     assert "did not give one current for each group" in output
+
+
+def test_tap_ratios_of_known_voltages(tmp_path):
+    output, figures = run_deck("tap_ratio_known.sp", tmp_path)
+
+    # Taps 0.2% high at index 0 and 0.5% low at index 127, the larger in either order
+    assert figures["ratio_error_pct"] == [pytest.approx(0.5, abs=1e-4), pytest.approx(0.5, abs=1e-4)]
+    assert "index 0 ratio 0.835 nominal 0.833333 error 0.2 %" in output
+    assert "no ratio_error_pct because a tap could not be computed" in output
+
+
+def test_copy_ratios_of_known_currents(tmp_path):
+    output, figures = run_deck("copy_ratio_known.sp", tmp_path)
+
+    # 1 nA over the string current, worst at 0.65 V whichever way the inputs are swept
+    assert figures["copy_error_pct"] == [pytest.approx(0.092308, abs=1e-5), pytest.approx(0.092308, abs=1e-5)]
+    assert "off the expected one by more than the bounds" in output
+    assert "did not give 4 points of every current" in output
