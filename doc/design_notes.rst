@@ -30,6 +30,28 @@ Low-power cells in the synthesized netlist
    drives the flip-flops' active-low resets directly, which saves a dozen inverters in
    every transient step.
 
+Trim decoder driven by ideal sources in the block benches
+   Only the whole-circuit run used the synthesized trim decoder. The block benches drove the
+   48 tap selects and the offset trim lines from B-source ramps and rail ties, so no block
+   bench saw the decoder's levels or the charge its gates put on the multiplexer. The
+   decoder is now synthesized from its own module into a netlist of its own, which the whole
+   circuit and every block bench instantiate, with each trim pin driven through 1 kohm. The
+   decision, reset and hold inputs of a held block are driven through 1 kohm as well.
+
+Ports reordered by Yosys
+   The second module that the synthesis script writes came out of Yosys with its ports in
+   reverse order, so a subcircuit line would have silently depended on the tool. The netlist
+   converter takes the port order from the Makefile and fails when it does not match the
+   module's ports.
+
+Decoder transistors in every time step
+   A free mapping of the decoder took 55 cells and 506 transistors, nearly a third of the
+   whole circuit's MOS devices, all evaluated at every Newton iteration although the decoder
+   never switches during a run. The decoder is now mapped onto inverters and NOR gates alone
+   (62 cells, 252 transistors). A conversion at ss_cold and 0.65 V kept its 58,106 iterations
+   and 10,388 accepted time points, and its analysis time fell from 316.6 s to 257.8 s with
+   the same other jobs on the machine.
+
 Integrators and comparator
 --------------------------
 
@@ -200,15 +222,59 @@ Two-finger stack devices and the latch-up reach
 Snake length in the extraction
    Magic extracts a res_high_po_0p35 snake of n fingers of length l as n (l + 0.13) - 4.29 um.
    A finger length off the 0.01 um grid put the finger ends off grid and read 1612 um instead
-   of 1600 um. The degeneration snakes use 140 fingers of 11.33 um and 68 fingers of
-   17.58 um, which extract within 0.01% of the schematic.
+   of 1600 um. RMA and RMB are each two snakes of 70 fingers of 11.36 um in series, and
+   the DAC's snakes 68 fingers of 17.58 um, which extract within 0.01% of the schematic.
 
 Fixed current lost to the signal meter
    The DAC's own bench first held sig at the summing node's voltage through a meter. Once
    the sum wiring had resistance, the fixed group's current found a second path through the
    closed signal switch, and the fixed ratio read 0.62% low at ff_hot. The bench now feeds sig
    from a 1.5 uA source of 10 Gohm, as the converter does, and subtracts its metered current.
-   The figure is 0.0016% with wire resistance (dac_units, extracted).
+   The DAC has only been extracted with capacitance, so no figure with wire resistance
+   exists. On that extraction the bench reads 0.0013% (dac_units, `signoff run
+   signoff/dac.toml`).
+
+Strap metal of the two strings
+   The reference segments were strapped over three pitches and the signal segments over one
+   and two, all on 0.4 um metal2 with small vias, so at the code-0 tap the reference string
+   held 183 ohm more metal than the signal string. The straps now run in a 6 um band beyond
+   the heads, signal on metal2 and reference on metal3, each head carries a via array over
+   its whole metal1, and the multiplexer's group joins cross the band on metal4. Extracted
+   with wire resistance and solved at DC, the metal moves the ratio by +0.0003%, -0.0004% and
+   -0.0016% at gain codes -64, 0 and +63 (`make strings-metal`, extracted layout).
+
+Heads that Magic counts twice
+   Magic puts each res_high_po head's contacts and metal1 into the wires, and the kit's model
+   holds them too. A segment drawn alone with the strings' landing extracts 2.7 ohm a head,
+   but two lower heads joined by a strap extract only 3.1 ohm for both, because Magic places
+   a lower head's terminal at its outer edge, where the strap leaves. The metal check takes
+   out the lone head, capped at half the least joint on the same side, so that no joint is
+   left with negative metal. Taking 1.56 ohm from every head instead would read about
+   0.0125% at codes -64 and +63, while code 0 reads -0.0004% either way.
+
+Ground return of the strings
+   Both strings returned to ground through one 1.2 mm metal2 rail of 207 ohm that also
+   carried the multiplexer's bodies, and their foot sat 0.81 mV up at 1.15 V. The feet now
+   join a metal2 and metal3 plate with a vss_foot pin of its own at the lower edge, and the
+   multiplexer bodies, resistor bodies and dummies return through vss_body. The level above
+   joins both pins to vss. The foot now rises 0.8 uV.
+
+Reference sensed at its force point
+   The reference converter sensed at ref_top, so the leaf's lead and the wire above it sat
+   inside the reference resistance, while the signal converter senses through a multiplexer
+   that carries no current. A feed segment, RSR[64], now lies above the reference string's
+   head, as the signal string's top segment lies above tap t[127], and the converter senses
+   the head at ref_sense. A ref_sense pin shorted to ref_top inside the leaf would need an
+   ideal element in the schematic, which LVS refuses.
+
+Matching of the converter's small devices
+   RMA and RMB sat 118 um apart under an A B B A mirror, and the pass and copy stacks were
+   common-centroid by position but not by the weight of each level. RMA and RMB are now two
+   snakes each, placed A B B A, and the stacks' first fingers run Q1 P1 P2 Q2 Q3 P3 P4 Q4
+   with their second fingers in the mirror order, so every level has its centroid at the
+   stack's centre. The split snakes first stood 1.7 um apart, which broke rpm.2, and the
+   metal3 pads at the group joins were 0.19 um2, under met3.6. The snakes now stand 2.3 um
+   apart and the pads are 0.5 um square.
 
 Simulation speed
 ----------------
