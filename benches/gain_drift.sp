@@ -10,7 +10,8 @@ save i(vmeter_sig_m64) i(vmeter_sig_z0) i(vmeter_sig_p63) i(vmeter_ref_m64) i(vm
 
 * Sweep both ends of the input span at 0 C and at 70 C
 * Tighten the tolerance far below the default, because the drift sought is some ppm.
-option reltol=1e-6 abstol=1e-15
+* Skip the direct Newton attempt, which never converges through the converters' pass stacks.
+option reltol=1e-6 abstol=1e-15 noopiter
 dc velectrode 0.65 1.15 0.5 temp 0 70 70
 foreach code m64 z0 p63
   let drift_signal_$code = i(vmeter_sig_$code)

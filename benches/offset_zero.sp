@@ -88,7 +88,8 @@ btemperature temperature 0 v = temper
 set num_threads=1
 
 * The zero is a few hundredths of a 0.58 nA step, far below the default tolerance
-option reltol=1e-6 abstol=1e-15
+* Skip the direct Newton attempt, which never converges through the converters' pass stacks.
+option reltol=1e-6 abstol=1e-15 noopiter
 
 * Measure both ends of the range at the corner's own supply and temperature
 op
