@@ -62,8 +62,9 @@ plots: layout
 two-conversions: all
 	signoff sim signoff/ph_adc.toml two_conversions --corner tt --out build/two_conv
 
-# Run each block's shortest benches at the crossings of the ranges (see runs/crossings.md)
-CROSSING_BENCHES := v2i_linearity gain_drift trim_range loops startup noise offset_zero
+# Run the whole-circuit conversion and each block's shortest benches at the crossings of the
+# ranges (see runs/crossings.md)
+CROSSING_BENCHES := conversion v2i_linearity gain_drift trim_range loops startup noise offset_zero
 CROSSING_CORNERS := ss_cold_low,ff_hot_low_vdd,ff_hot_high,fs_cold,sf_cold
 
 crossings: all
