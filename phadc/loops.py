@@ -2,38 +2,48 @@
 
 import math
 import re
+import resource
 import sys
-from concurrent.futures import ThreadPoolExecutor
 
 from phadc import spice_run
 
-# Each section opens its loops on its own copy of the modulator
-SECTIONS = {
-    "v2i": ("pm_v2i_deg",),
-    "integrators": ("pm_integrator1_deg", "pm_integrator2_deg"),
-    "dump": ("pm_dump_deg",),
-}
+SECTIONS = ("v2i", "integrators", "dump")
+MARGINS = ("pm_v2i_deg", "pm_integrator1_deg", "pm_integrator2_deg", "pm_dump_deg")
 FIGURE = re.compile(r"^(\w+) = (\S+)$")
+STATISTICS = {"iterations": "Total iterations", "equations": "Circuit Equations"}
+FALLBACK = re.compile(r"stepping failed|transient op started", re.IGNORECASE)
 
 
 class LoopsError(Exception):
     pass
 
 
-def deck(bench, section):
-    benches = spice_run.ROOT / "benches"
-    return f"""ph_adc loop gains, {section}
+def deck(bench):
+    """All sections in one run, one after the other, on the modulator with its trim decoder."""
+    loops = spice_run.ROOT / "benches" / "loops"
+    sections = "\n".join(f".include {loops / f'{section}.inc'}" for section in SECTIONS)
+    return f"""ph_adc loop gains
 .include {bench.header}
 .include {bench.netlist}
-.include {benches / "tap_decode.inc"}
-.include {benches / "loops" / "modulator.inc"}
-.include {benches / "loops" / f"{section}.inc"}
+.include {spice_run.TRIM_DECODER}
+.include {loops / "modulator.inc"}
+
+* Every ac analysis solves its own operating point, and direct Newton iteration does not converge
+* on this circuit, so go straight to gmin stepping. Keep the default step limit (itl2), because
+* short steps made gmin stepping crawl at ff_hot.
+.options klu noopiter
+
+{sections}
+
+.control
+rusage all
+.endc
 .end
 """
 
 
-def figures(section, log):
-    """The margins that one section's log prints, each exactly once and as a number."""
+def figures(log):
+    """The margins that the log prints, each exactly once and as a number."""
     found = {}
     for line in log.splitlines():
         match = FIGURE.match(line.strip())
@@ -43,35 +53,70 @@ def figures(section, log):
         try:
             value = float(text)
         except ValueError as error:
-            raise LoopsError(f"{section}: {line.strip()!r} is not a number") from error
+            raise LoopsError(f"{line.strip()!r} is not a number") from error
         if not math.isfinite(value):
-            raise LoopsError(f"{section}: {name} is {text}")
+            raise LoopsError(f"{name} is {text}")
         if name in found:
-            raise LoopsError(f"{section}: {name} is printed twice")
+            raise LoopsError(f"{name} is printed twice")
         found[name] = value
-    missing = [name for name in SECTIONS[section] if name not in found]
+    missing = [name for name in MARGINS if name not in found]
     if missing:
-        raise LoopsError(f"{section}: no {', '.join(missing)} in its log")
-    return {name: found[name] for name in SECTIONS[section]}
+        raise LoopsError(f"no {', '.join(missing)} in the log")
+    return {name: found[name] for name in MARGINS}
 
 
-def run_section(bench, section):
-    return figures(section, spice_run.run(bench.folder, f"loops_{section}", deck(bench, section)))
+def fallbacks(log):
+    """Fail a run in which gmin stepping gave up on an operating point.
+
+    Source stepping and the transient operating point have settled on states with the converters
+    out of regulation, where the margins would not be the circuit's.
+    """
+    for line in log.splitlines():
+        if FALLBACK.search(line):
+            raise LoopsError(f"an operating point was not found by gmin stepping: {line.strip()!r}")
+
+
+def statistics(log):
+    """Newton iterations and circuit equations of the run, from its rusage lines."""
+    found = {}
+    for line in log.splitlines():
+        label, _, text = line.partition("=")
+        for key, wanted in STATISTICS.items():
+            if label.strip() != wanted:
+                continue
+            try:
+                found[key] = int(text.strip())
+            except ValueError as error:
+                raise LoopsError(f"{line.strip()!r} is not a count") from error
+    missing = [STATISTICS[key] for key in STATISTICS if key not in found]
+    if missing:
+        raise LoopsError(f"no {', '.join(missing)} in the log")
+    return found
+
+
+def cpu_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
 
 
 def main():
     try:
         bench = spice_run.Bench()
-        print(f"loops: corner {bench.corner}, sections {', '.join(SECTIONS)} side by side", flush=True)
+        print(f"loops: corner {bench.corner}, sections {', '.join(SECTIONS)} in one run", flush=True)
 
-        # Open every section's loops at once
-        with ThreadPoolExecutor(max_workers=len(SECTIONS)) as pool:
-            jobs = {section: pool.submit(run_section, bench, section) for section in SECTIONS}
-            results = {section: job.result() for section, job in jobs.items()}
+        # Run every section
+        start = cpu_seconds()
+        log = spice_run.run(bench.folder, "loops", deck(bench))
+        cpu = cpu_seconds() - start
 
-        for section, found in results.items():
-            for name, value in found.items():
-                print(f"{name} = {value:.6g}")
+        # Report the run and its margins
+        fallbacks(log)
+        found = figures(log)
+        counts = statistics(log)
+        print(f"loops: {counts['iterations']} iterations on {counts['equations']} equations, "
+              f"{cpu:.1f} CPU seconds", flush=True)
+        for name, value in found.items():
+            print(f"{name} = {value:.6g}")
     except (LoopsError, spice_run.SpiceError) as error:
         print(f"loops: {error}", file=sys.stderr)
         return 1

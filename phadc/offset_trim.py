@@ -133,7 +133,10 @@ def deck(bench, body):
     return f"""offset trim at DC
 {bench.includes()}
 * The steps sought are some 1e-4 of the currents, far below the default tolerance.
-.options klu reltol=1e-6 abstol=1e-15
+* Every point takes a new operating point by gmin stepping, since direct Newton iteration and the
+* sweep's own continuation do not converge on this circuit. Skip the direct try, and keep the steps
+* short (itl2), which saves a quarter of the iterations at tt, the only corner of this bench.
+.options klu reltol=1e-6 abstol=1e-15 noopiter itl2=15
 
 * Supply and bias
 vdd vdd 0 {{vdd}}
@@ -145,19 +148,27 @@ rel electrode vin 10meg
 vref_source ref_source 0 dc 1.2
 rref_source ref_source vref 100
 
+* Trim pins and decoder
+{spice_run.trim_decoder(0, 0)}
 * Converters
-{spice_run.front_end(0)}
+{spice_run.front_end()}
 * DAC and offset DAC, with a meter on every current into sum
 vmeter_sig sig_out dac_sig dc 0
 vmeter_ref ref_out dac_iref dc 0
 xdac vdd 0 dac_iref dac_sum dump dac_sig d d_b rst rst_b iunit dac
 vmeter_dac dac_sum sum dc 0
-{spice_run.offset_dac(0, "offset_sum")}
+{spice_run.offset_dac("offset_sum")}
 vmeter_offset offset_sum sum dc 0
-vd d 0 dc 0
-bd_b d_b 0 v = {{vdd}} - v(d)
-vrst rst 0 dc 0
-vrst_b rst_b 0 dc {{vdd}}
+
+* Decision and reset through 1 kohm, reset low
+vd d_level 0 dc 0
+rd d_level d 1k
+bd_b d_b_level 0 v = {{vdd}} - v(d_level)
+rd_b d_b_level d_b 1k
+vrst rst_level 0 dc 0
+rrst rst_level rst 1k
+vrst_b rst_b_level 0 dc {{vdd}}
+rrst_b rst_b_level rst_b 1k
 
 * First integrator, its loop closed by an inductor that is a short at DC
 * The meter in series carries the net current into sum, which C1 would integrate.
@@ -165,8 +176,10 @@ xintegrator1 vdd 0 ib_int1 vcm sum x1 rst rst_b integrator1
 vmeter_sum sum hold dc 0
 lhold hold x1 1
 
-* Second integrator as the load of x1, held in reset so that it has an operating point
-xintegrator2 vdd 0 ib_int2 vcm x1 x2 vdd 0 integrator2
+* Second integrator as the load of x1, held in reset through 1 kohm so that it has an operating point
+rrst_int2 rst_b_level rst_int2 1k
+rrst_b_int2 rst_level rst_b_int2 1k
+xintegrator2 vdd 0 ib_int2 vcm x1 x2 rst_int2 rst_b_int2 integrator2
 
 * Common mode and dump node
 xvcm vdd 0 ib_vcm vcm dump vcm
@@ -191,8 +204,7 @@ def setting_lines(bench, name, gain, offset, inputs, both):
         sweep += [f"dc{decisions} vel {inputs[0]:.9g} {inputs[-1] + 1e-3 * step:.9g} {step:.9g}"]
     return "\n".join([
         f"* {name}",
-        spice_run.alter_sources("gain", spice_run.tap_select_names(), spice_run.tap_levels(gain), bench.vdd),
-        spice_run.alter_sources("offset", spice_run.trim_names(), spice_run.trim_levels(offset), bench.vdd),
+        spice_run.alter_trim(gain, offset, bench.vdd),
         *sweep,
         "let net = i(vmeter_sum)",
         "let input = v(vin)",

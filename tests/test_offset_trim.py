@@ -108,15 +108,24 @@ def test_plan_needs_every_point():
         offset_trim.plan(found)
 
 
-def test_select_lines():
-    levels = spice_run.tap_levels(0)
-    names = spice_run.tap_select_names()
-    on = {name for name, level in zip(names, levels) if level}
-    assert "sel_lo[0]" in on and "sel_hi[8]" in on and "sel_lo_b[0]" not in on
-    assert sum(levels) == 1 + 7 + 1 + 15
-    assert spice_run.trim_levels(-1)[:7] == [1] * 7
-    assert spice_run.trim_levels(-64)[:7] == [0] * 6 + [1]
-    assert spice_run.trim_levels(63)[:7] == [1] * 6 + [0]
+def test_trim_pins():
+    assert spice_run.code_bits(-1) == [1] * 7
+    assert spice_run.code_bits(-64) == [0] * 6 + [1]
+    assert spice_run.code_bits(63) == [1] * 6 + [0]
+    assert spice_run.code_bits(5) == [1, 0, 1, 0, 0, 0, 0]
+    with pytest.raises(ValueError):
+        spice_run.code_bits(64)
+    lines = spice_run.alter_trim(-64, 5, 1.8).splitlines()
+    assert lines[6] == "alter vgain_trim_6_level dc = 1.8"
+    assert lines[0] == "alter vgain_trim_0_level dc = 0"
+    assert lines[7] == "alter voffset_trim_0_level dc = 1.8"
+    assert lines[9] == "alter voffset_trim_2_level dc = 1.8"
+    assert len(lines) == 14
+    deck = spice_run.trim_decoder(63, -1)
+    assert "vgain_trim_5_level gain_trim_5_level 0 dc {1*vdd}" in deck
+    assert "vgain_trim_6_level gain_trim_6_level 0 dc {0*vdd}" in deck
+    assert "roffset_trim_6 offset_trim_6_level offset_trim_6 1k" in deck
+    assert deck.rstrip().endswith("trim_decoder")
 
 
 def write_setting(path, rows, names="v-sweep net input signal reference offset hold decision"):
@@ -198,3 +207,16 @@ def test_setting_lines_sweep_the_decision_only_when_asked():
     assert zero.index("alter vd dc = 0") < zero.index("op")
     assert f"alter vel dc = {MIDDLE:.9g}" in zero
     assert zero[-2].split()[-1] == "decision"
+
+
+def test_deck_drives_decision_and_reset_through_1_kohm():
+    class Bench(FakeBench):
+        def includes(self):
+            return ".include cells.spice\n"
+
+    lines = [line.split() for line in offset_trim.deck(Bench(), "op").splitlines() if line and line[0] in "vbrVBR"]
+    driven_by_sources = {words[1] for words in lines if words[0][0] in "vbVB"}
+    for net in ("d", "d_b", "rst", "rst_b", "rst_int2", "rst_b_int2"):
+        assert net not in driven_by_sources
+        assert sum(1 for words in lines if words[0][0] in "rR" and net in words[1:3] and words[3] == "1k") == 1
+    assert "xintegrator2 vdd 0 ib_int2 vcm x1 x2 rst_int2 rst_b_int2 integrator2" in offset_trim.deck(Bench(), "op")

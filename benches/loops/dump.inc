@@ -1,6 +1,8 @@
 * Dump buffer loop gain
 
 .control
+* Keep only the probed vectors
+save v(vcm) v(dump)
 
 * Drive the buffer's vcm input over its load range
 * The buffer follows vcm, so a shunt current into vcm drives it at its non-inverting input.
@@ -29,7 +31,7 @@ echo dump buffer in $curplot: converting with decision 1
 * Measure in reset at gain code -64 and 1.15 V
 alter vdecision_level dc = 0
 alter vreset_level dc = 1
-alter vindex dc = 0
+alter vgain_trim_6_level dc = $trim_high
 alter velectrode dc = 1.15
 ac dec 50 100 1g
 let follower_drive_dump = v(vcm)
@@ -38,7 +40,13 @@ set ld_runs = ( $ld_runs $curplot )
 echo dump buffer in $curplot: in reset at gain code -64 and 1.15 V
 
 * Measure in reset at gain code +63 and 0.65 V
-alter vindex dc = 127
+alter vgain_trim_0_level dc = $trim_high
+alter vgain_trim_1_level dc = $trim_high
+alter vgain_trim_2_level dc = $trim_high
+alter vgain_trim_3_level dc = $trim_high
+alter vgain_trim_4_level dc = $trim_high
+alter vgain_trim_5_level dc = $trim_high
+alter vgain_trim_6_level dc = 0
 alter velectrode dc = 0.65
 ac dec 50 100 1g
 let follower_drive_dump = v(vcm)
@@ -49,7 +57,12 @@ echo dump buffer in $curplot: in reset at gain code +63 and 0.65 V
 * Restore the converting state at gain code 0 and 0.9 V
 alter idrive_dump acmag = 0
 alter vreset_level dc = 0
-alter vindex dc = 64
+alter vgain_trim_0_level dc = 0
+alter vgain_trim_1_level dc = 0
+alter vgain_trim_2_level dc = 0
+alter vgain_trim_3_level dc = 0
+alter vgain_trim_4_level dc = 0
+alter vgain_trim_5_level dc = 0
 alter velectrode dc = 0.9
 set follower_runs = ( $ld_runs )
 set follower_names = ( dump )

@@ -1,6 +1,8 @@
 * Integrator loop gains
 
 .control
+* Keep only the probed vectors
+save v(int1_vcm) v(sum) v(int2_vcm) v(xintegrator2.virtual)
 
 * Drive each integrator at its vcm pin over its state range and both decisions
 * A state shifts x1 from sum and x2 from its input by the same amount. The two integrators are
