@@ -203,6 +203,9 @@ xvcm vdd 0 ib_vcm vcm dump vcm
 set wr_singlescale
 set wr_vecnames
 {body}
+
+* Report the run's iterations and time
+rusage time totiter equations
 .endc
 .end
 """
