@@ -71,3 +71,41 @@ With 100 us a code (`signoff sim crossings/ph_adc_crossings.toml trim_range --co
 | gain trim step (%), 100 us a code | 0.1 | 0.0633 | 0.0622 | 0.0617 | 0.0631 |
 
 Every trim row now holds at all five crossings on the drawn core.
+
+## On the drawn core with the trim decoder and the redrawn strings
+
+Every bench below instantiates the synthesized trim decoder with its pins driven through 1 kohm, and v2i, strings and dac are simulated from their extraction (capacitance only) with the strings and v2i as redrawn for equal strap metal, a foot return and a sense pin of their own. The rest is simulated from the schematic. Three commands made it, each with `signoff sim crossings/ph_adc_crossings.toml BENCHES --corner ss_cold_low,ff_hot_low_vdd,ff_hot_high,fs_cold,sf_cold`:
+
+| Benches | Tree | Jobs side by side | Wall time (min) |
+|---|---|---|---|
+| conversion | commit 5c58fd5 | 2 | 28 |
+| v2i_linearity gain_drift trim_range startup noise offset_zero | commit b7f4116 and the crossing target of the commit after it | 3 | 21 |
+| loops | commit a1e1f03 | 3 | 10 |
+
+The whole-circuit conversion converts 0.65 V and 1.15 V at each crossing, so both ends of the span are run wherever one of them stresses the circuit.
+
+| Row | Limit | ss_cold_low | ff_hot_low_vdd | ff_hot_high | fs_cold | sf_cold |
+|---|---|---|---|---|---|---|
+| conversion error, worse of 0.65 V and 1.15 V (mV) | 5 | 0.176 | 0.176 | 0.176 | 0.176 | 0.316 |
+| supply current (uA) | 50 | 26.9 | 27.9 | 21.2 | 22.4 | 22.4 |
+| linearity, worst of codes -64, 0, +63 (mV) | 0.5 | 0.043 | 0.048 | 0.018 | 0.057 | 0.062 |
+| noise (uV) | 60 | 23.3 | 23.3 | 27.0 | 25.8 | 22.8 |
+| gain_drift (%) | 0.2 | 0.021 | 0.029 | 0.028 | 0.030 | 0.029 |
+| offset trim down / up from code 0 (mV) | 16 | 22.32 / 21.97 | 22.37 / 22.02 | 22.40 / 22.05 | 22.34 / 21.99 | 22.31 / 21.97 |
+| offset trim step (mV) | 0.5 | 0.349 | 0.350 | 0.350 | 0.349 | 0.349 |
+| gain trim down / up (%) | 3 | 3.69 / 4.05 | 3.63 / 3.98 | 3.61 / 3.95 | 3.65 / 4.01 | 3.65 / 4.01 |
+| gain trim step (%) | 0.1 | 0.0631 | 0.0620 | 0.0616 | 0.0625 | 0.0625 |
+| converter loop margin (deg) | 55 | 72.6 | 69.5 | 66.6 | 72.5 | 64.7 |
+| integrator 1 margin (deg) | 55 | 103.1 | 109.0 | 117.0 | 106.5 | 106.4 |
+| integrator 2 margin (deg) | 55 | 72.9 | 73.6 | 74.7 | 74.2 | 74.3 |
+| dump buffer margin (deg) | 55 | 102.0 | 101.4 | 103.9 | 103.5 | 103.7 |
+| start-up (us) | 100 | 7.4 | 4.6 | 4.3 | 8.5 | 7.8 |
+| offset zero drift (steps) | 0.333 | 0.087 | 0.072 | 0.076 | 0.088 | 0.090 |
+
+The codes are 2067 at 0.65 V and 5632 at 1.15 V at every crossing, as at the three corners, but for 2066 at 0.65 V at sf_cold (0.316 mV). The peak states stay within 0.377 V for x1 and 0.412 V for x2, both at ss_cold_low and 1.15 V. Each whole-circuit run took 211 to 286 s of analysis with other jobs on the machine.
+
+Every binding row holds at every crossing on the drawn core, and so do the stretch rows. The offset ranges are now taken from code 0 and the trim figures from operating points. The converter loop's margin at sf_cold fell from 65.8 to 64.7 degrees with the reference converter now sensing at the head of its string.
+
+### Not run here
+
+The offset trim over 40 mismatch samples is defined at 27 C and was not run at the crossings. The leaves' own benches (dac_units, strings_taps and v2i_copy) run at the three corners of their configurations and were not run at the crossings. The two-conversion record was not rerun.
