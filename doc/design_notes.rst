@@ -130,8 +130,9 @@ A bench net named like a parameter
 DC sweeps that cost a full operating point each
    Under the compatibility mode that the sign-off runs use, ngspice solves every DC sweep
    point from scratch with gmin stepping, so the 128-code gain sweep took 9 to 13 minutes a
-   corner. It is now one transient staircase (the tap index steps every 20 us), which agrees
-   with the DC sweep within 3e-6 in gain and runs in about 2 minutes.
+   corner. It became one transient staircase (the tap index stepped every 20 us), which
+   agreed with the DC sweep within 3e-6 in gain, and has since given way to operating points
+   (see "Trim staircase replaced by operating points").
 
 Reference DAC, bias and vcm
 ---------------------------
@@ -364,6 +365,47 @@ Offset trim points at both decisions
    CI's samples the trim codes were the same and every figure moved by at most 0.00003 mV
    or 0.00002%, and a sample took 36 to 48 s with eight running at once, against 58 s on
    average under CI's load before.
+
+Trim staircase replaced by operating points
+   The staircase cost 750 to 850 CPU seconds a corner in four runs side by side, and with
+   the other jobs of CI it put 23 ngspice processes on 8 cores. trim_range now solves one
+   held modulator at operating points in one run. The largest gain step comes from the 128
+   tap voltages of the solution at code 0, because the sensed tap carries no current. Taps
+   alone put the gain range at ss_cold 0.0066% off the staircase, just over a tenth of a
+   step, because each converted end sits up to 0.0043% from its tap ratio, so the gain ranges
+   come from codes -64, 0 and +63 converted at both ends of the span. The offset steps come
+   from the bit weights, and codes 63, 31, -1, -32 and -33 are converted directly and must
+   agree with the sum of their weights within 0.01 mV. A corner takes about 60 CPU seconds,
+   and every figure agrees with the staircase within a tenth of a step (runs/trim_range_points.md).
+   The results are printed to a file of their own at 12 digits, because echo gives six and
+   ngspice's notes broke into printed lines.
+
+Decoder cells missing from the command benches
+   A command bench gets only the cells named in its cell list, so the first runs on the trim
+   decoder stopped at an unknown sky130_fd_sc_hd__inv_1. The decoder's three kit cells are
+   listed with every command bench, and must follow the synthesis.
+
+Loop gains in one run
+   The loops bench opened three runs side by side. It now opens every loop in one run, and
+   34 operating points, one for each AC analysis, take about 90% of its time, each through
+   dynamic gmin stepping. KLU, skipping the direct Newton attempt (noopiter) and saving only
+   the probed vectors took it from 63,223 to 37,085 iterations at tt, with equal margins.
+   Node sets, classic gmin stepping and the transient operating point each landed on a
+   state with the converter out of regulation (its sense node at 0.6 V instead of 0.9 V),
+   so the bench fails any run that leaves dynamic gmin stepping. gshunt of 1e-10 S helped
+   but moved the input by 1 mV. On the redrawn strings the gmin steps crawl near 1e-8,
+   2.4e-9 and 8.3e-12 S, and the bench takes 84,000 to 112,000 iterations and 190 to 270
+   CPU seconds a corner, against the 120 planned. The node that settles on leakage has not
+   been found.
+
+Offset trim points
+   Every DC point of the offset trim costs a full operating point, because the sweep's
+   continuation from the point before does not converge, even for a 0.1 mV step. Merging
+   the settings into fewer sweeps saved nothing. Skipping the direct Newton attempt and a
+   limit of 15 iterations on the continuation cut the iterations by 23%, and a sample takes
+   31 to 37 CPU seconds, against the 20 planned. The linearity, gain drift and offset zero
+   benches skip the direct attempt too, which took the gain drift run at tt from 9,053 to
+   8,649 iterations with the same figure.
 
 Measurements
 ------------
