@@ -1,4 +1,24 @@
-# CPU time of the whole-circuit conversion runs
+# CPU time of the benches and of CI
+
+## Every bench, before and after one ngspice a job
+
+Each job of the macro's sign-off now runs one ngspice at a time, so `signoff run -j N` is the machine's load. The table gives each bench's ngspice runs a job, its Newton iterations and devices (from `rusage` in each deck, and a count of the flattened netlist), and its CPU seconds a corner (user and system of `signoff sim` for the plain decks, the bench's own count for loops and trim_range). "Before" is commit 060ffd5, "after" the benches as committed now, with the trim decoder in every block bench and v2i, strings and dac extracted. Every run was made with `signoff sim signoff/ph_adc.toml BENCH --corner tt` (ss_cold for the conversion) while three to five other simulations shared the 8 cores, so the times compare only roughly.
+
+| Bench | ngspice runs a job, before / after | Newton iterations, after | Devices (MOS), after | CPU s a corner, before | CPU s a corner, after |
+|---|---|---|---|---|---|
+| conversion, ss_cold | 2 / 2, one after the other | 58,106 and 58,421 | 5,775 (1,517) | about 600 (316.6 s of analysis at 0.65 V, 58,190 iterations) | 539 (257.8 and 262.9 s of analysis) |
+| v2i_linearity | 1 / 1 | 21,997 | 15,798 (3,063) | 205.5 | 276.2 before skipping the direct Newton attempt, 189 to 195 s of analysis at the crossings after |
+| gain_drift | 1 / 1 | 8,649 | 16,127 (3,063) | 97.3 | 131.0 |
+| startup | 1 / 1 | 8,520 | 10,786 (2,042) | 89.4 | 165.3 |
+| noise | 2 / 2, one after the other | not printed | not counted | 102.1 | 120.7 |
+| offset_zero | 1 / 1 | 12,453 | 5,279 (988) | 39.3 | 50.2 |
+| trim_range | 4 / 1 | 28,307 (69,337 before) | 6,483 (12,198 a run before) | 847 | 58.4 |
+| loops | 3 / 1 | 109,410 (63,223 before) | 5,401 (5,054 before) | 163.9 | 227.7 |
+| offset_trim, one sample | 2 / 2, one after the other | 14,602 (19,964 before) | 5,340 (5,224 before) | 46.1 | about 39 |
+
+Most of the time in every bench but the conversion goes to operating points, each of which runs dynamic gmin stepping because direct Newton iteration never converges through the converters' pass stacks. The block benches grew with the trim decoder's 252 transistors in each held modulator, which the whole-circuit run always had. The decoder, mapped onto inverters and NOR gates alone, took the whole-circuit run from 316.6 s to 257.8 s of analysis at ss_cold and 0.65 V with the same iterations and time points. trim_range went from 847 to 58 CPU seconds by reading operating points instead of a staircase (runs/trim_range_points.md). loops went from three runs side by side to one, which took it to 77 to 94 CPU seconds a corner on the strings as first drawn, but the redrawn strings roughly double the iterations of its 34 operating points, and it takes 190 to 270 s a corner at the corners and crossings.
+
+## Earlier records of the whole-circuit runs and of CI
 
 ## Where the time went, and the settings that replaced the first cut
 
