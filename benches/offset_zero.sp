@@ -92,15 +92,14 @@ set num_threads=1
 option reltol=1e-6 abstol=1e-15 noopiter
 
 * Measure both ends of the range at the corner's own supply and temperature
-op
-let value = v(temperature)
-set nominal_temp = $&value
-let value = v(supply)
+let value = @vsupply[dc]
 set nominal_vdd = $&value
 alter voffset_sign dc = $nominal_vdd
 op
 let value = i(vmeter_offset)
 set drift_ends = ( $&value )
+let value = v(temperature)
+set nominal_temp = $&value
 alter voffset_sign dc = 0
 alter voffset_low dc = $nominal_vdd
 op
