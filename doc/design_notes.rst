@@ -366,6 +366,24 @@ Offset trim points at both decisions
    or 0.00002%, and a sample took 36 to 48 s with eight running at once, against 58 s on
    average under CI's load before.
 
+Logic half of the whole-circuit run
+   A 200 us profile at ss_cold took 44.1 s of transient analysis at 5.3 ms an iteration.
+   With the sequencer replaced by two sources in a measurement copy it took 21.5 s, so the
+   sequencer's 490 transistors, a third of the run's MOS devices, take half of the time. A
+   ripple counter cut the sequencer to 376 transistors and the profile to 39.0 s with the
+   same codes, but its flip-flops are clocked by internal nodes that no clock corner forces
+   into short steps. With trtol raised to 100 as well, one 0.18 ns step at ff_hot spanned
+   the fall of counter bit 4 and the switching of the flip-flop that it clocks, bit 5 never
+   toggled and the reset never rose. The synchronous counter and trtol 50 stay, and the run
+   stays over its 200 s aim (runs/cpu_time.md).
+
+Reference sense that slows the loop gains' operating points
+   On the redrawn strings each operating point of the loops bench needs about 3,500
+   iterations of gmin stepping, against about 1,950 in a diagnostic copy whose reference
+   converter senses at ref_top, and the bench takes 190 to 300 CPU seconds a corner. The
+   benches that hold the modulator in reset do not slow down the same way. The cause is not
+   found, and the time stays on the open list.
+
 Trim staircase replaced by operating points
    The staircase cost 750 to 850 CPU seconds a corner in four runs side by side, and with
    the other jobs of CI it put 23 ngspice processes on 8 cores. trim_range now solves one

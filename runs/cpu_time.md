@@ -18,6 +18,18 @@ Each job of the macro's sign-off now runs one ngspice at a time, so `signoff run
 
 Most of the time in every bench but the conversion goes to operating points, each of which runs dynamic gmin stepping because direct Newton iteration never converges through the converters' pass stacks. The block benches grew with the trim decoder's 252 transistors in each held modulator, which the whole-circuit run always had. The decoder, mapped onto inverters and NOR gates alone, took the whole-circuit run from 316.6 s to 257.8 s of analysis at ss_cold and 0.65 V with the same iterations and time points. trim_range went from 847 to 58 CPU seconds by reading operating points instead of a staircase (runs/trim_range_points.md). loops went from three runs side by side to one, which took it to 77 to 94 CPU seconds a corner on the strings as first drawn, but the redrawn strings roughly double the iterations of its 34 operating points, and it takes 190 to 270 s a corner at the corners and crossings.
 
+## Attempts at the 200 s aim of one whole-circuit run
+
+Three attempts were made at one run at ss_cold in 200 s alone on one thread. The profile runs are 200 us of the conversion deck at ss_cold and 0.65 V with `rusage all`, made from the run.sp that `signoff sim signoff/ph_adc.toml conversion --corner ss_cold` writes, each on one core while four or five other ngspice runs shared the machine, so times compare only within the table. In the committed deck an iteration costs about 5.3 ms, each clock edge takes about 4 time points and the 2 ns after it some 60 more while the flip-flops and the comparator switch, and only about 10 points a period fall between edges.
+
+| Attempt | Change | Transient / total analysis (s) | Iterations | Codes | Kept |
+|---|---|---|---|---|---|
+| 1 | Trim decoder mapped onto inverters and NOR gates (252 transistors instead of 506), whole run at 0.65 V | 257.8 (316.6 before) | 58,106 (58,190 before) | 2067, 5632 at tt, ss_cold and ff_hot | yes |
+| 2 | Sequencer counter as a ripple counter, rst_b from an inverter (376 transistors instead of 490), profile | 39.0 / 46.9 (44.1 / 54.0 before) | 8,798 (8,281 before) | 2067, 5632 at tt, ss_cold and ff_hot | no |
+| 3 | Attempt 2 and trtol 100, profile | 33.1 / 44.6 | 7,410 | 2067, 5632 at ss_cold and tt; at ff_hot and 0.65 V the reset never rose | no |
+
+Measurement copies only: with the sequencer replaced by sources for rst and rst_b the profile took 21.5 s of transient, and with the trim decoder's outputs held by sources 31.0 s instead of 39.0 s, so the logic takes about half of the run. Attempt 3 read 199.9 s and 195.7 s at ss_cold in whole runs, but at ff_hot one 0.18 ns step spanned the fall of counter bit 4 and the switching of the flip-flop that it clocks, so bit 5 never toggled. Attempt 2 counted correctly in six whole runs, but its flip-flops are clocked by internal nodes with no clock corners to force short steps, so a count rests on the truncation tolerance alone, and a ripple counter would need a generated clock on every bit in the logic flow; the synchronous counter stays. Gear integration, 1 ns clock edges, itl4 = 20, and vntol 1e-5 with abstol 1e-11 each saved nothing or under 3% of the iterations. The 200 s aim stays on the open list.
+
 ## Earlier records of the whole-circuit runs and of CI
 
 ## Where the time went, and the settings that replaced the first cut
