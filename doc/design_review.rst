@@ -314,7 +314,7 @@ and records, with a resistance extraction and DC solves of the strings on a scra
        the bodies and dummies return through vss_body. The foot rises 0.8 uV.
      - runs/strings_metal.md
    * - D5
-     - The reference converter sensed at its force point, so the lead inside the leaf sat
+     - The reference converter sensed at its force point, so the wire inside the leaf sat
        inside the reference resistance.
      - Moderate
      - A feed segment above the reference string's head and a ref_sense pin at the head,
