@@ -338,14 +338,20 @@ DC points that each need gmin stepping
    Every point of a DC sweep through a converter starts dynamic gmin stepping, even a
    point 10 nV away from the one before, so each point costs 400 to 1100 Newton
    iterations: about 2.5 s in the offset trim deck, whose 22 points a sample made it 45 s.
-   The smallest deck found that does it is one pass stack alone: four series pfets of
-   120/20 um and the 20/1 um cascode, gates from sources at the converter's operating
-   point, into 600 kohm. Two stacked pfets with the cascode, or all four without it,
-   converge directly in a few iterations. Raising itl1 or itl2 to 20000, reltol, abstol,
-   vntol, nodedamping, rshunt, gshunt, the pivot settings, the solver and the
-   compatibility mode left it unchanged; gmin changed it erratically (1e-13 converged
-   directly, 1e-15, 1e-12 and 1e-11 did not, and in the offset trim deck none did). The
-   cause stays open.
+   There are two causes. Under the sign-off's compatibility mode (ngbehavior=hsa) ngspice's
+   DC sweep solves every point as a new operating point instead of continuing from the last
+   one: with the mode off, and with or without noopiter, the second and third points of a
+   sweep of the converter alone converged from the first. And a new operating point never
+   converges by direct Newton iteration from scratch: the smallest deck found that does this
+   is one pass stack alone, four series pfets of 120/20 um and the 20/1 um cascode, gates
+   from sources at the converter's operating point, into 600 kohm; two stacked pfets with
+   the cascode, or all four without it, converge directly in a few iterations. Raising itl1
+   or itl2, reltol, abstol, vntol, nodedamping, rshunt, gshunt, the pivot settings and the
+   solver left this unchanged, and gmin changed it erratically. The mode stays, because it
+   also prunes the kit's unused binned models, without which each run spends about 15 s
+   more reading the deck. Capping each gmin step at 15 iterations (itl2) cuts the iterations
+   of the benches at reltol 1e-6 by a quarter to two fifths, with the same figures
+   (runs/cpu_time.md).
 
 Loops as six runs ran the machine out of memory
    Splitting the loops bench into six runs side by side (the converter section once for
@@ -380,9 +386,15 @@ Logic half of the whole-circuit run
 Reference sense that slows the loop gains' operating points
    On the redrawn strings each operating point of the loops bench needs about 3,500
    iterations of gmin stepping, against about 1,950 in a diagnostic copy whose reference
-   converter senses at ref_top, and the bench takes 190 to 300 CPU seconds a corner. The
-   benches that hold the modulator in reset do not slow down the same way. The cause is not
-   found, and the time stays on the open list.
+   converter senses at ref_top, and the bench took 190 to 300 CPU seconds a corner. The
+   benches that hold the modulator in reset do not slow down the same way. Without the two
+   converters the same deck's operating point takes about 320 iterations, so the converters
+   set the count. Letting gmin fall by up to 30 times a step (gminfactor) halved the
+   iterations at every corner with every margin equal to four digits, and the bench takes
+   118 to 134 CPU seconds a corner. Nodesets from one solved point let that point converge
+   in about 40 iterations, but a third of the other points still fell back to gmin stepping
+   and each nodeset iteration cost about 40 ms under KLU, so they were dropped. Why the
+   reference sense doubles the count is not found.
 
 Trim staircase replaced by operating points
    The staircase cost 750 to 850 CPU seconds a corner in four runs side by side, and with

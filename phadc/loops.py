@@ -30,8 +30,9 @@ def deck(bench):
 
 * Every ac analysis solves its own operating point, and direct Newton iteration does not converge
 * on this circuit, so go straight to gmin stepping. Keep the default step limit (itl2), because
-* short steps made gmin stepping crawl at ff_hot.
-.options klu noopiter
+* short steps made gmin stepping crawl at ff_hot. Let gmin fall by up to 30 times a step
+* (gminfactor), which halves the iterations; at 1000 gmin stepping failed.
+.options klu noopiter gminfactor=30
 
 {sections}
 

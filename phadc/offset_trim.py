@@ -16,6 +16,12 @@ HOLD_LIMIT = 0.05
 # Largest change of the steered current between the ends of the span, as a share of it: at
 # 1e-5 the estimate moves by under 6 uV, against a trim step of 0.35 mV
 STEER_MOVE = 1e-5
+# Devices whose threshold shifts identify a run's mismatch draw: the first integrator's input pair,
+# the bias block's reference device and a mirror device, all instances of their schematics
+FINGERPRINT = ("xintegrator1.xm3.msky130_fd_pr__nfet_01v8_lvt",
+               "xintegrator1.xm4.msky130_fd_pr__nfet_01v8_lvt",
+               "xbias.xmn1.msky130_fd_pr__nfet_01v8",
+               "xintegrator1.xm5.msky130_fd_pr__pfet_01v8")
 
 
 class TrimError(Exception):
@@ -187,10 +193,34 @@ xvcm vdd 0 ib_vcm vcm dump vcm
 .control
 set wr_singlescale
 set wr_vecnames
+{fingerprint_lines()}
 {body}
 .endc
 .end
 """
+
+
+def fingerprint_lines():
+    """Control lines that echo the threshold shift of each FINGERPRINT device, which needs no analysis."""
+    lines = []
+    for index, device in enumerate(FINGERPRINT):
+        lines += [f"let draw_{index} = @m.{device}[delvto]", f"echo mismatch device_{index} $&draw_{index}"]
+    return "\n".join(lines)
+
+
+def fingerprint(log):
+    """Threshold shifts of the FINGERPRINT devices that a run's log echoes, in order."""
+    try:
+        rows = spice_run.echoed(log, "mismatch")
+    except spice_run.SpiceError as error:
+        raise TrimError(f"the mismatch draw: {error}") from error
+    draws = []
+    for index in range(len(FINGERPRINT)):
+        values = rows.get(f"device_{index}")
+        if values is None or len(values) != 1:
+            raise TrimError(f"the run echoes no single threshold shift for {FINGERPRINT[index]}")
+        draws.append(values[0])
+    return tuple(draws)
 
 
 def setting_lines(bench, name, gain, offset, inputs, both):
@@ -249,9 +279,10 @@ def read_setting(path, vdd, inputs, both):
 
 
 def measure(bench, settings, run_name):
-    """Net currents of each (name, gain code, offset code, inputs, both decisions) setting."""
+    """Net currents of each (name, gain code, offset code, inputs, both decisions) setting, and the
+    run's mismatch draw."""
     body = "\n".join(setting_lines(bench, *setting) for setting in settings)
-    spice_run.run(bench.folder, run_name, deck(bench, body))
+    draw = fingerprint(spice_run.run(bench.folder, run_name, deck(bench, body)))
     results = {}
     for name, gain, offset, inputs, both in settings:
         nets, signal, reference, current = read_setting(bench.folder / f"{name}.txt", bench.vdd, inputs, both)
@@ -260,7 +291,7 @@ def measure(bench, settings, run_name):
               f"{signal * 1e6:.5f} uA, reference {reference * 1e6:.5f} uA, offset DAC {current * 1e9:+.3f} nA, "
               "net into sum " + ", ".join(" and ".join(f"{value * 1e6:.6f}" for value in pair)
                                           for pair in nets.values()) + " uA", flush=True)
-    return results
+    return results, draw
 
 
 def estimates_of(found, steered):
@@ -282,7 +313,7 @@ def main():
                     (f"gain{-PROBE:+d}", -PROBE, 0, both, False), (f"gain{PROBE:+d}", PROBE, 0, both, False),
                     (f"offset{-PROBE:+d}", 0, -PROBE, (PH_10,), False),
                     (f"offset{PROBE:+d}", 0, PROBE, (PH_10,), False)]
-        found = measure(bench, settings, "characterize")
+        found, draw = measure(bench, settings, "characterize")
         steered, move = steered_current(found["steering"])
         print(f"offset_trim: steered current {steered * 1e6:.6f} uA, moving by {move:.2g} of itself "
               "between the ends of the span", flush=True)
@@ -296,11 +327,10 @@ def main():
               f"predicted error before the offset trim {predicted * 1e3:+.4f} mV", flush=True)
 
         # Check the chosen codes, and that the second run drew the same mismatch
-        final = estimates_of(measure(bench, [("trimmed", gain, offset, (MIDDLE,), False),
-                                             ("repeat", 0, 0, (MIDDLE,), False)], "trimmed"), steered)
-        drift = abs(final["repeat"][MIDDLE] - untrimmed[MIDDLE])
-        if drift > 1e-6:
-            raise TrimError(f"the second run differs from the first by {drift * 1e3:.4f} mV at equal codes")
+        trimmed, second_draw = measure(bench, [("trimmed", gain, offset, (MIDDLE,), False)], "trimmed")
+        if second_draw != draw:
+            raise TrimError(f"the second run drew threshold shifts {second_draw}, the first {draw}")
+        final = estimates_of(trimmed, steered)
         print(f"gain_code = {gain}")
         print(f"offset_code = {offset}")
         print(f"offset_step_mv = {step * 1e3:.5g}")

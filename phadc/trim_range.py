@@ -97,8 +97,9 @@ def deck(bench):
 {spice_run.trim_decoder(0, 0)}
 .control
 * A gain step is 0.06% and an offset step 0.58 nA, so the tolerances sit far below the default.
-* Go straight to gmin stepping, because every op ends up there, even next to a solved point.
-option klu reltol=1e-6 abstol=1e-15 noopiter
+* Go straight to gmin stepping, because every op ends up there, even next to a solved point,
+* and cap each gmin step at 15 iterations, which saves a quarter of the iterations (itl2).
+option klu reltol=1e-6 abstol=1e-15 noopiter itl2=15
 
 {control(bench.vdd)}
 .endc

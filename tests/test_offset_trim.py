@@ -220,3 +220,29 @@ def test_deck_drives_decision_and_reset_through_1_kohm():
         assert net not in driven_by_sources
         assert sum(1 for words in lines if words[0][0] in "rR" and net in words[1:3] and words[3] == "1k") == 1
     assert "xintegrator2 vdd 0 ib_int2 vcm x1 x2 rst_int2 rst_b_int2 integrator2" in offset_trim.deck(Bench(), "op")
+
+
+def test_fingerprint_reads_every_device_in_order():
+    log = "\n".join(f"mismatch device_{index} {index * 1e-3:g}" for index in range(len(offset_trim.FINGERPRINT)))
+    assert offset_trim.fingerprint("noise\n" + log) == tuple(index * 1e-3 for index in range(len(offset_trim.FINGERPRINT)))
+
+
+@pytest.mark.parametrize("log, message", [
+    ("mismatch device_0 0.001\n", "no single threshold shift"),
+    ("mismatch device_0 nan\n", "not a number"),
+    ("mismatch device_0 0.001 0.002\n", "no single threshold shift"),
+    ("mismatch device_0\n", "garbled"),
+])
+def test_fingerprint_rejects(log, message):
+    with pytest.raises(offset_trim.TrimError, match=message):
+        offset_trim.fingerprint(log)
+
+
+def test_deck_echoes_the_draw_before_any_analysis():
+    class Bench(FakeBench):
+        def includes(self):
+            return ".include cells.spice\n"
+
+    text = offset_trim.deck(Bench(), "op")
+    control = text[text.index(".control"):]
+    assert control.index("echo mismatch device_0") < control.index("\nop")

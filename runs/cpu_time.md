@@ -18,6 +18,27 @@ Each job of the macro's sign-off now runs one ngspice at a time, so `signoff run
 
 Most of the time in every bench but the conversion goes to operating points, each of which runs dynamic gmin stepping because direct Newton iteration never converges through the converters' pass stacks. The block benches grew with the trim decoder's 252 transistors in each held modulator, which the whole-circuit run always had. The decoder, mapped onto inverters and NOR gates alone, took the whole-circuit run from 316.6 s to 257.8 s of analysis at ss_cold and 0.65 V with the same iterations and time points. trim_range went from 847 to 58 CPU seconds by reading operating points instead of a staircase (runs/trim_range_points.md). loops went from three runs side by side to one, which took it to 77 to 94 CPU seconds a corner on the strings as first drawn, but the redrawn strings roughly double the iterations of its 34 operating points, and it takes 190 to 270 s a corner at the corners and crossings.
 
+## Gmin stepping settings, and the offset trim's second run
+
+Nearly every operating point of the block benches is solved by dynamic gmin stepping, and under the sign-off's compatibility mode (`ngbehavior=hsa`) ngspice's DC sweep solves every point as a new operating point rather than continuing from the last one, so the Newton iterations of gmin stepping are most of these benches' time. Two settings cut them with the same figures: a cap of 15 iterations on each gmin step (`itl2=15`, as the offset trim already had) in the benches at reltol 1e-6, and gmin falling by up to 30 times a step (`gminfactor=30`) in the loops bench, which runs at the default tolerances. The offset trim's second run no longer solves the untrimmed point again to show that it drew the same mismatch: both runs echo the threshold shifts of four devices, which need no analysis, and the bench fails if they differ.
+
+"Before" was made on commit 9746246 with `signoff sim signoff/ph_adc.toml BENCH --corner tt` (loops also with `--corner ss_cold,ff_hot -j 2`), with one to five other simulations on the 8 cores; "after" with `signoff sim signoff/ph_adc.toml loops v2i_linearity gain_drift offset_zero trim_range noise -j 8` on the working tree that followed it, 18 jobs sharing the 8 cores. Iterations are the runs' totals from `rusage`, seconds their analysis time (loops: the bench's own CPU count).
+
+| Bench | Setting | Iterations before (tt) | Iterations after (tt, ss_cold, ff_hot) | Seconds before | Seconds after (tt, ss_cold, ff_hot) | Figures after |
+|---|---|---|---|---|---|---|
+| loops | gminfactor=30 | 109,410 (ss_cold 98,558, ff_hot 112,426) | 55,610, 57,702, 55,961 | 220.1 (ss_cold 265.4, ff_hot 277.8) | 117.8, 133.5, 121.0 | every margin equal to four digits at all three corners |
+| v2i_linearity | itl2=15 | 19,590 | 13,066, 14,156, 13,914 | 207.8 | 161.1, 174.7, 168.5 | worst 0.053939 mV at ss_cold, equal to six digits |
+| gain_drift | itl2=15 | 8,649 | 5,559, 5,707, 5,549 | 95.9 | 68.7, 70.8, 68.5 | 0.028912, 0.029168, 0.027476 %, equal |
+| offset_zero | itl2=15 | 11,799 | 7,819, 6,786, 7,843 | 52.9 | 33.7, 27.9, 36.2 | drift 0.083132 steps at tt (0.083131 before), worst 0.09178 at ss_cold |
+| trim_range | itl2=15 | 28,307 | 20,851, 19,482, 20,137 | 47.8 | 42.9, 51.3, 47.9 | every printed tap and current equal at tt; every row figure equal to CI's |
+| noise | noopiter, itl2=15 | 26,398 (two runs) | 15,872, 15,512, 17,085 | 130.0 | 76.3, 74.1, 78.4 | 24.69, 26.86, 23.24 uV, equal |
+
+The 18 jobs took 1,681 CPU seconds in all (user and system of `signoff sim`), against 3,018 that CI's run on commit eb93665 spent on the same benches.
+
+Attempts on the loops bench, each a whole run of its 34 operating points at tt unless said: `gminfactor` 3, 20, 30, 50, 100 and 1000 took 93,447, 59,025, 55,610, 57,709, 58,440 iterations, and at 1000 gmin stepping failed and the run fell back to source stepping; 30 with itl2 30 or 100 took 54,770 and 59,630 iterations in longer times. Nodesets taken from one solved operating point (917 nodes, or the 151 of the converters, bias, vcm and integrators) let that point converge in 41 to 43 iterations, but only 23 of the 34 points converged directly from them, each nodeset iteration cost about 40 ms under KLU, and the run took 163 s against 218 s, with margins that moved by up to 0.06 degrees; nodesets were dropped. The bench stays at 118 to 134 CPU seconds a corner, against the 120 planned.
+
+Attempts on an offset trim sample's characterization run (11 operating points, sample 1 at tt, 12,603 iterations and 36 CPU seconds as committed, each variant run alone by ngspice with three to seven other runs on the machine): `gminfactor` 3, 30 and 100 with itl2 15 took 11,738, 12,855 and 13,044 iterations; itl2 10 took 33,390 (32,772 with gminfactor 3), itl2 20 with gminfactor 3 took 13,334, itl2 30 with gminfactor 30 took 14,712, itl2 50 took 19,050 (17,065 with gminfactor 30), and itl2 100 with gminfactor 30 took 17,698. Without the compatibility mode the sweep continued from one point to the next, but every setting still needs an operating point of its own, the kit's binned models were no longer pruned, and the run spent 15 s more before its analysis. Dropping the second run's repeated point saves one of a sample's 12 operating points: two samples took 83 CPU seconds before with two other simulations on the machine, and eight took 326 after with eight at once, about 41 s a sample either way, so a sample stays at 35 to 41 s against the 20 planned.
+
 ## Attempts at the 200 s aim of one whole-circuit run
 
 Three attempts were made at one run at ss_cold in 200 s alone on one thread. The profile runs are 200 us of the conversion deck at ss_cold and 0.65 V with `rusage all`, made from the run.sp that `signoff sim signoff/ph_adc.toml conversion --corner ss_cold` writes, each on one core while four or five other ngspice runs shared the machine, so times compare only within the table. In the committed deck an iteration costs about 5.3 ms, each clock edge takes about 4 time points and the 2 ns after it some 60 more while the flip-flops and the comparator switch, and only about 10 points a period fall between edges.
