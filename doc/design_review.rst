@@ -286,9 +286,12 @@ and records, with a resistance extraction and DC solves of the strings on a scra
        voltages of one DC solution and the offset steps from the bit weights, with the ends
        and the major carries converted directly (about 60 CPU seconds a corner against 750
        to 850). loops opens all its sections in one run, and the offset trim drives its
-       points without the direct Newton attempt. loops still takes 190 to 270 CPU seconds
-       a corner on the redrawn strings against the 120 planned, and the offset trim 31 to
-       37 s a sample against 20 (open list).
+       points without the direct Newton attempt. The benches at reltol 1e-6 cap each gmin
+       step at 15 iterations, loops lets gmin fall by up to 30 times a step, and the offset
+       trim checks its second run's mismatch draw without solving again. CI on commit
+       fe21a58 took 866 s and 5,901 CPU seconds. loops still takes 114 to 121 CPU seconds a
+       corner against the 120 planned, and an offset trim sample 30 to 49 s against 20
+       (open list).
      - runs/cpu_time.md, and the CPU seconds that .ci/run prints at its end
    * - D2
      - The block benches drove the 48 tap selects and the offset trim lines from B-sources

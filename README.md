@@ -8,7 +8,7 @@ The diagram is drawn by `scripts/plot_block_diagram.py`.
 
 ## Results
 
-Every figure below is the worst of the corners tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, 0 C, resistors and capacitors high) and ff_hot (ff, 1.9 V, 70 C, low), from `signoff run signoff/ph_adc.toml` in `bash .ci/run` on a clean clone of commit 576d14d with an empty HOME, which ended SIGNOFF OPEN. Both converters with their strings and tap multiplexer, and the reference DAC, are simulated from their extracted layout; the offset DAC, the integrators, the comparator, the bias and vcm blocks and the logic are simulated from the schematic. The conversion bench converts at 0.65 V and 1.15 V. The two mismatch rows are the worst of 40 samples at tt. The limits are the specification's.
+Every figure below is the worst of the corners tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, 0 C, resistors and capacitors high) and ff_hot (ff, 1.9 V, 70 C, low), from `signoff run signoff/ph_adc.toml` in `bash .ci/run` on a clean clone of commit fe21a58 with an empty HOME, which ended SIGNOFF OPEN. Both converters with their strings and tap multiplexer, and the reference DAC, are simulated from their extracted layout; the offset DAC, the integrators, the comparator, the bias and vcm blocks and the logic are simulated from the schematic. The conversion bench converts at 0.65 V and 1.15 V. The two mismatch rows are the worst of 40 samples at tt. The limits are the specification's.
 
 | Row | Limit | Worst figure | At |
 |---|---|---|---|
@@ -19,23 +19,25 @@ Every figure below is the worst of the corners tt (1.8 V, 27 C), ss_cold (ss, 1.
 | Input-referred noise per conversion, estimate from .noise (noise) | at most 60 uV | 26.9 uV | ss_cold |
 | Gain change from 0 C to 70 C (gain_drift) | at most 0.2% | 0.0292% | ss_cold |
 | Offset trim range down (offset_trim_down) | at least 16 mV | 22.3 mV | ss_cold |
-| Offset trim range up (offset_trim_up) | at least 16 mV | 22 mV | ss_cold |
-| Offset trim step (offset_trim_step) | at most 0.5 mV | 0.351 mV | ff_hot |
+| Offset trim range up (offset_trim_up) | at least 16 mV | 22.0 mV | ss_cold |
+| Offset trim step (offset_trim_step) | at most 0.5 mV | 0.350 mV | ff_hot |
 | Gain trim range down (gain_trim_down) | at least 3% | 3.62% | ff_hot |
 | Gain trim range up (gain_trim_up) | at least 3% | 3.97% | ff_hot |
-| Gain trim step (gain_trim_step) | at most 0.1% | 0.0633% | ss_cold |
-| Phase margin, converter loop (stability_v2i) | at least 55 deg | 70.3 deg | tt |
+| Gain trim step (gain_trim_step) | at most 0.1% | 0.0627% | ss_cold |
+| Phase margin, converter loop (stability_v2i) | at least 55 deg | 69.3 deg | tt |
 | Phase margin, integrator 1 (stability_integrator1) | at least 55 deg | 109 deg | ss_cold |
 | Phase margin, integrator 2 (stability_integrator2) | at least 55 deg | 73.5 deg | ff_hot |
-| Bias settling after a supply ramp (startup) | at most 100 us | 18.5 us | ss_cold |
-| Residual offset after trim, 40 samples at tt (offset_after_trim) | at most 0.6 mV | 0.321 mV | tt sample 30 |
+| Bias settling after a supply ramp (startup) | at most 100 us | 11.5 us | ss_cold |
+| Residual offset after trim, 40 samples at tt (offset_after_trim) | at most 0.6 mV | 0.262 mV | tt sample 35 |
 | Phase margin, dump buffer (stability_dump, a row of the project's own) | at least 55 deg | 102 deg | ff_hot |
 | Offset DAC zero movement over supply and temperature (offset_zero_drift, a row of the project's own) | at most 0.333 steps | 0.0918 steps | ss_cold |
-| Gain error before trim, 40 samples at tt (gain_error_before_trim, a row of the project's own) | at most 2.25% | 0.443% | tt sample 10 |
+| Gain error before trim, 40 samples at tt (gain_error_before_trim, a row of the project's own) | at most 2.25% | 0.373% | tt sample 28 |
 | Stretch: noise (noise_stretch) | at most 30 uV | 26.9 uV | ss_cold |
 | Stretch: nonlinearity (linearity_stretch) | at most 0.25 mV | 0.0539 mV | ss_cold |
 
-Every binding row also holds at the crossings of the specification's ranges on the drawn core (runs/crossings.md). The model, its agreement with the transistors, the decimator, the logic testbench and the logic's flow rows are not built yet, and stand on the open list in `signoff/pending` with every other open item. One whole-circuit run at ss_cold takes 272 s at 0.65 V and 295 s at 1.15 V alone on the machine, within the 300 s limit of the plan but over its 200 s aim, and its codes equal those of a run at reltol 1e-5 at every corner (runs/cpu_time.md). That CI run took 1335 s in all, within the 25 minutes aimed at, after the trim staircase was split into four runs side by side and the offset trim read its steered current once a sample; but CI on the same benches took 1502 s and 1773 s in later runs, so the 25 minutes stand on the open list (runs/cpu_time.md).
+Every binding row and both stretch rows also hold at the five crossings of the specification's ranges on the drawn core, where the whole-circuit conversion converts both ends of the span and every block bench was rerun (runs/crossings.md). The offset trim over mismatch samples and the leaves' own benches were not run at the crossings. The model, its agreement with the transistors, the decimator, the logic testbench and the logic's flow rows are not built yet, and stand on the open list in `signoff/pending` with every other open item.
+
+The trim decoder is a synthesized netlist of its own, which the whole circuit and every block bench instantiate with each trim pin driven through 1 kohm, and every job of the sign-off runs one ngspice at a time, so `signoff run -j N` is the machine's load. On that clean clone `bash .ci/run` passed in 866 s and 5,901 CPU seconds on 8 cores, within the 20 minutes and 7,000 CPU seconds budgeted, after the block benches capped each gmin step at 15 iterations and the loops bench let gmin fall faster (runs/cpu_time.md). One whole-circuit run at ss_cold takes about 258 s of analysis at 0.65 V with other jobs on the machine, within the plan's 300 s but over its 200 s aim; the loops bench took 121.2 CPU seconds at tt against the 120 planned, and an offset trim sample 30 to 49 s against 20; all three stand on the open list.
 
 ## The drawn core
 
@@ -43,11 +45,11 @@ Both converters with their strings and tap multiplexer, and the reference DAC, a
 
 | Leaf | Size (um) | Area (um2) | Matching | Row of its own, worst of three corners, extracted |
 |---|---|---|---|---|
-| v2i, placed twice | 487.6 x 140.1 | 68,295 | Pass and copy stacks interdigitated in a common centroid with dummies, the OTA pair and mirror A B B A with dummies | Copy ratio error 0.0055% (limit 0.2%) |
-| strings | 1371.9 x 64.2 | 88,047 | Signal and reference base units interleaved with dummies, the reference segments interleaved with the signal segments, the multiplexer as a regular array beside the taps | Tap ratio error 0.023% (limit 0.05%) |
+| v2i, placed twice | 487.6 x 140.1 | 68,295 | Pass and copy stacks interdigitated with each device's two fingers in mirror positions about the stack's centre, so that every level is common-centroid, with dummies; the OTA pair and mirror A B B A with dummies; the degeneration resistors RMA and RMB as two snakes each, placed A B B A | Copy ratio error 0.0055% (limit 0.2%) |
+| strings | 1378.1 x 64.2 | 88,445 | Signal and reference base units interleaved with dummies, the reference segments interleaved with the signal segments, equal strap metal in both strings (signal on metal2, reference on metal3), the multiplexer as a regular array beside the taps; the string feet on a vss_foot pin, the bodies and dummies on vss_body, and the reference converter sensing at a ref_sense pin at the head of its string | Tap ratio error 0.023% (limit 0.05%) |
 | dac | 503.8 x 539.7 | 271,899 | Diode, fixed and steered units with their resistors in a common-centroid array inside a ring of dummy units, the complement and bias units outside it | Unit ratio error 0.0013% (limit 0.5%) |
 
-The row figures come from `signoff run signoff/v2i.toml`, `signoff/strings.toml` and `signoff/dac.toml` in the CI run named above, and the areas from `make plots`, which draws these pictures with `scripts/plot_layout.py`:
+The row figures come from `signoff run signoff/v2i.toml`, `signoff/strings.toml` and `signoff/dac.toml` in the CI run named above, and the areas from `make plots`, which draws these pictures with `scripts/plot_layout.py`. `make strings-metal` extracts the strings with wire resistance, takes out the resistor heads that Magic counts twice and solves the strings at DC: the metal moves the tap ratio by +0.0003%, -0.0004% and -0.0016% at gain codes -64, 0 and +63, and the strings' foot rises 0.8 uV at 1.15 V (runs/strings_metal.md, extracted layout).
 
 ![v2i](doc/layout_v2i.png)
 
@@ -77,7 +79,7 @@ While you work on one bench, run it at one corner:
 
     signoff sim signoff/ph_adc.toml conversion --corner tt
 
-Runs too long for CI are make targets, and their records are kept in `runs/` with the command that made them. `make crossings` runs each block's shortest benches at the crossings of the specification's ranges (slow and cold with low passives, fast and hot at low supply, fast and hot with high passives, and the skewed corners fs and sf at 1.7 V and 0 C) from `crossings/ph_adc_crossings.toml`. `make two-conversions` runs two consecutive whole-circuit conversions, and `make plots` redraws the committed figures.
+Runs too long for CI are make targets, and their records are kept in `runs/` with the command that made them. `make crossings` runs the whole-circuit conversion and each block's shortest benches at the crossings of the specification's ranges (slow and cold with low passives, fast and hot at low supply, fast and hot with high passives, and the skewed corners fs and sf at 1.7 V and 0 C) from `crossings/ph_adc_crossings.toml`. `make two-conversions` runs two consecutive whole-circuit conversions, `make strings-metal` checks the strings' metal at DC from a resistance extraction, and `make plots` redraws the committed figures.
 
 `bash .ci/run` installs what it needs, builds from source, runs the tests and signs off every configuration in `signoff/`, as CI does.
 

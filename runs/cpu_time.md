@@ -39,6 +39,17 @@ Attempts on the loops bench, each a whole run of its 34 operating points at tt u
 
 Attempts on an offset trim sample's characterization run (11 operating points, sample 1 at tt, 12,603 iterations and 36 CPU seconds as committed, each variant run alone by ngspice with three to seven other runs on the machine): `gminfactor` 3, 30 and 100 with itl2 15 took 11,738, 12,855 and 13,044 iterations; itl2 10 took 33,390 (32,772 with gminfactor 3), itl2 20 with gminfactor 3 took 13,334, itl2 30 with gminfactor 30 took 14,712, itl2 50 took 19,050 (17,065 with gminfactor 30), and itl2 100 with gminfactor 30 took 17,698. Without the compatibility mode the sweep continued from one point to the next, but every setting still needs an operating point of its own, the kit's binned models were no longer pruned, and the run spent 15 s more before its analysis. Dropping the second run's repeated point saves one of a sample's 12 operating points: two samples took 83 CPU seconds before with two other simulations on the machine, and eight took 326 after with eight at once, about 41 s a sample either way, so a sample stays at 35 to 41 s against the 20 planned.
 
+## CI runs on the trim decoder with one ngspice a job
+
+Both made by `bash .ci/run` on a clean clone with an empty HOME and the shared folder beside it, on 8 cores. CPU seconds are the user and system time that .ci/run prints at its end. The bench columns give each bench's CPU seconds summed over its jobs: for the plain decks and loops the analysis time that `rusage` prints, for the offset trim the time from each sample's first file to its last, so they leave out the reading of decks and signoff's own work.
+
+| Commit | Exit | Wall (s) | CPU (s) | conversion | offset_trim, 40 samples | loops, and the fault's rerun | v2i_linearity | startup | noise | gain_drift | offset_zero | trim_range |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| eb93665 | 0 | 1404 | 7975 | 2094 | about 1400 (31 to 39 s a sample) | 889 and 714 | 808 | 565 | 505 | 347 | 238 | 231 |
+| fe21a58 | 0 | 866 | 5901 | 1754 | 1554 (30 to 49 s a sample, median 38) | 343 (121.2, 115.0 and 113.8 at tt, ss_cold and ff_hot) and 325 (103.4 to 111.6) | 581 | 370 | 309 | 206 | 88 | 151 |
+
+On fe21a58 the macro's sign-off took 852 s (729 s of specification rows and 122 s for the planted fault, caught) and ended SIGNOFF OPEN with only the six model, logic and flow rows open; dac, strings and v2i took 31, 41 and 30 s beside it, each SIGNOFF PASS. Every row figure equals that of the run on eb93665 to the digits recorded then. The conversion bench did not change between the two and took 2094 and 1754 CPU seconds, so the load of the machine moves a bench's time by about a sixth from run to run. The CPU is within the 7,000 seconds budgeted, and the wall time within the 20 minutes. The loops bench at tt took 121.2 CPU seconds against the 120 planned, and an offset trim sample 30 to 49 s against 20; both stand on the open list.
+
 ## Attempts at the 200 s aim of one whole-circuit run
 
 Three attempts were made at one run at ss_cold in 200 s alone on one thread. The profile runs are 200 us of the conversion deck at ss_cold and 0.65 V with `rusage all`, made from the run.sp that `signoff sim signoff/ph_adc.toml conversion --corner ss_cold` writes, each on one core while four or five other ngspice runs shared the machine, so times compare only within the table. In the committed deck an iteration costs about 5.3 ms, each clock edge takes about 4 time points and the 2 ns after it some 60 more while the flip-flops and the comparator switch, and only about 10 points a period fall between edges.

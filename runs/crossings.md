@@ -106,6 +106,10 @@ The codes are 2067 at 0.65 V and 5632 at 1.15 V at every crossing, as at the thr
 
 Every binding row holds at every crossing on the drawn core, and so do the stretch rows. The offset ranges are now taken from code 0 and the trim figures from operating points. The converter loop's margin at sf_cold fell from 65.8 to 64.7 degrees with the reference converter now sensing at the head of its string.
 
+### Rerun with the gmin stepping settings
+
+The block benches whose solver settings changed (each gmin step capped at 15 iterations in v2i_linearity, gain_drift, trim_range, noise and offset_zero, and gmin falling by up to 30 times a step in loops) were rerun at every crossing with `signoff sim crossings/ph_adc_crossings.toml v2i_linearity gain_drift trim_range loops noise offset_zero --corner ss_cold_low,ff_hot_low_vdd,ff_hot_high,fs_cold,sf_cold -j 8 --out build/crossings_gmin` on commit fe21a58 (30 jobs, 6.8 minutes and 2,913 CPU seconds on 8 cores). Every figure in the table above that these benches give came out equal to the digits shown; the worst are linearity 0.062 mV at sf_cold, noise 27.0 uV at ff_hot_high, converter loop margin 64.7 degrees at sf_cold and offset zero drift 0.090 steps at sf_cold. The conversion and start-up benches did not change and were not rerun.
+
 ### Not run here
 
 The offset trim over 40 mismatch samples is defined at 27 C and was not run at the crossings. The leaves' own benches (dac_units, strings_taps and v2i_copy) run at the three corners of their configurations and were not run at the crossings. The two-conversion record was not rerun.
