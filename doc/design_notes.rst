@@ -391,7 +391,7 @@ Reference sense that slows the loop gains' operating points
    converters the same deck's operating point takes about 320 iterations, so the converters
    set the count. Letting gmin fall by up to 30 times a step (gminfactor) halved the
    iterations at every corner with every margin equal to four digits, and the bench takes
-   118 to 134 CPU seconds a corner. Nodesets from one solved point let that point converge
+   114 to 134 CPU seconds a corner. Nodesets from one solved point let that point converge
    in about 40 iterations, but a third of the other points still fell back to gmin stepping
    and each nodeset iteration cost about 40 ms under KLU, so they were dropped. Why the
    reference sense doubles the count is not found.
