@@ -199,10 +199,11 @@ xintegrator1 vdd 0 ib_int1 vcm sum x1 rst rst_b integrator1
 lhold sum x1 1e15
 xvcm vdd 0 ib_vcm vcm dump vcm
 
-* Every op and noise analysis solves its own operating point, and direct Newton iteration does not
+* Every noise analysis solves its own operating point, and direct Newton iteration does not
 * converge through the converters' pass stacks: go straight to gmin stepping, and cap each step at
-* 15 iterations (itl2), which saves two fifths of the iterations. KLU stays off, since it breaks .noise.
-.options noopiter itl2=15
+* 15 iterations (itl2), which saves two fifths of the iterations. Keep each analysis's operating
+* point as a plot of its own (keepopinfo), for the checks. KLU stays off, since it breaks .noise.
+.options noopiter itl2=15 keepopinfo
 
 .control
 set wr_singlescale
@@ -226,14 +227,35 @@ def case_lines(bench, cases, plot, summary=False):
             f"alter vel dc = {v_in:.6g}",
             f"alter vd dc = {decision * bench.vdd:g}",
             f"alter vd_b dc = {(1 - decision) * bench.vdd:g}",
-            "op",
-            f"echo operating {name} $&i(vmeter_sig) $&i(vmeter_ref) $&v(sum) $&v(vcm) $&v(vin)",
             # The output is x1 against vcm, which is what the second integrator sees
             f"noise v(x1, vcm) vprobe dec {POINTS_PER_DECADE} {LOW_HZ:g} {HIGH_HZ:g}" + (" 1" if summary else ""),
+            # The analysis keeps its own operating point as the plot made just before its two noise
+            # plots (keepopinfo), so it is solved once. The plot's name is echoed, to be checked.
+            "setplot previous",
+            "setplot previous",
+            f"echo operating_plot {name} $curplot",
+            f"echo operating {name} $&i(vmeter_sig) $&i(vmeter_ref) $&v(sum) $&v(vcm) $&v(vin)",
             f"setplot noise{2 * plot - 1}",
             f"wrdata {name}.txt {'all' if summary else 'inoise_spectrum onoise_spectrum'}",
         ]
     return "\n".join(lines)
+
+
+def check_operating_plots(log, cases):
+    """Each case's operating values were read from an operating point plot of ngspice's."""
+    plots = {}
+    for number, line in enumerate(log.splitlines(), start=1):
+        words = line.split()
+        if words[:1] != ["operating_plot"]:
+            continue
+        if len(words) != 3:
+            raise NoiseError(f"line {number} is garbled: {line.strip()!r}")
+        plots[words[1]] = words[2]
+    for name, _, _ in cases:
+        plot = plots.get(name)
+        if plot is None or not re.fullmatch(r"op\d+", plot):
+            raise NoiseError(f"{name}: the operating values were read from plot {plot}, "
+                             "not from the analysis's operating point")
 
 
 def check_operating(rows, cases):
@@ -317,6 +339,7 @@ def main():
         cases = [(f"noise_{label(v_in)}_d{decision}", v_in, decision)
                  for v_in in INPUTS for decision in (0, 1)]
         log = spice_run.run(bench.folder, "noise", deck(bench, case_lines(bench, cases, 0)))
+        check_operating_plots(log, cases)
         check_operating(spice_run.echoed(log, "operating"), cases)
 
         # Weight each input's spectrum with the steered cells at their mean duty
@@ -340,6 +363,7 @@ def main():
         cases = [(f"devices_{label(v_in)}_d{decision}", v_in, decision) for decision in (0, 1)]
         log = spice_run.run(bench.folder, "noise_devices",
                             deck(bench, case_lines(bench, cases, 0, summary=True)))
+        check_operating_plots(log, cases)
         check_operating(spice_run.echoed(log, "operating"), cases)
         tables = [bench.folder / f"{case[0]}.txt" for case in cases]
         shares, coherent = device_shares(*tables, duty(v_in))

@@ -16,8 +16,8 @@ HOLD_LIMIT = 0.05
 # Largest change of the steered current between the ends of the span, as a share of it: at
 # 1e-5 the estimate moves by under 6 uV, against a trim step of 0.35 mV
 STEER_MOVE = 1e-5
-# Devices whose threshold shifts identify a run's mismatch draw: the first integrator's input pair,
-# the bias block's reference device and a mirror device, all instances of their schematics
+# Devices whose threshold shifts identify a run's mismatch draw: the first integrator's input pair
+# and its mirror's diode, and the diode of the bias block's core, all instances of their schematics
 FINGERPRINT = ("xintegrator1.xm3.msky130_fd_pr__nfet_01v8_lvt",
                "xintegrator1.xm4.msky130_fd_pr__nfet_01v8_lvt",
                "xbias.xmn1.msky130_fd_pr__nfet_01v8",

@@ -184,3 +184,21 @@ def test_charge_referral_fails_on_garbled_columns(damage):
         transfer = transfer[:-1]
     with pytest.raises(noise.NoiseError):
         noise.charge_referred(FREQUENCY, output, transfer)
+
+
+CASES = [("noise_0p65_d0", 0.65, 0), ("noise_0p65_d1", 0.65, 1)]
+
+
+def test_operating_values_from_the_analysis_operating_point():
+    noise.check_operating_plots("operating_plot noise_0p65_d0 op1\nother line\noperating_plot noise_0p65_d1 op4\n",
+                                CASES)
+
+
+@pytest.mark.parametrize("log, message", [
+    ("operating_plot noise_0p65_d0 op1\n", "plot None"),
+    ("operating_plot noise_0p65_d0 op1\noperating_plot noise_0p65_d1 noise3\n", "plot noise3"),
+    ("operating_plot noise_0p65_d0 op1\noperating_plot noise_0p65_d1\n", "garbled"),
+])
+def test_operating_values_from_another_plot_fail(log, message):
+    with pytest.raises(noise.NoiseError, match=message):
+        noise.check_operating_plots(log, CASES)

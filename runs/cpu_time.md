@@ -32,6 +32,9 @@ Nearly every operating point of the block benches is solved by dynamic gmin step
 | offset_zero | itl2=15 | 11,799 | 7,819, 6,786, 7,843 | 52.9 | 33.7, 27.9, 36.2 | drift 0.083132 steps at tt (0.083131 before), worst 0.09178 at ss_cold |
 | trim_range | itl2=15 | 28,307 | 20,851, 19,482, 20,137 | 47.8 | 42.9, 51.3, 47.9 | every printed tap and current equal at tt; every row figure equal to CI's |
 | noise | noopiter, itl2=15 | 26,398 (two runs) | 15,872, 15,512, 17,085 | 130.0 | 76.3, 74.1, 78.4 | 24.69, 26.86, 23.24 uV, equal |
+| noise, then | each case's operating point taken from its noise analysis (keepopinfo) instead of an op of its own | 15,872 (two runs) | 7,500, 8,118, 8,033 | 76.3 | 44.5, 45.4, 45.1 | 24.69, 26.86, 23.24 uV, equal; the operating checks pass, with the values at tt equal to six digits |
+
+The noise bench had solved each case's operating point twice, once by an op of its own for the checks and once inside the noise analysis; it now keeps the analysis's own operating point as a plot (`keepopinfo`), checks that the values were read from that plot, and takes half the iterations (`signoff sim signoff/ph_adc.toml noise -j 3`, after commit 2a822a7). The CI runs below were made before this change.
 
 The 18 jobs took 1,681 CPU seconds in all (user and system of `signoff sim`), against 3,018 that CI's run on commit eb93665 spent on the same benches.
 
