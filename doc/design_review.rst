@@ -289,8 +289,8 @@ and records, with a resistance extraction and DC solves of the strings on a scra
        points without the direct Newton attempt. The benches at reltol 1e-6 cap each gmin
        step at 15 iterations, loops lets gmin fall by up to 30 times a step, and the offset
        trim checks its second run's mismatch draw without solving again. CI on commit
-       fe21a58 took 866 s and 5,901 CPU seconds. loops still takes 114 to 131 CPU seconds a
-       corner against the 120 planned, and an offset trim sample 30 to 51 s against 20
+       fe21a58 took 866 s and 5,901 CPU seconds. loops still takes 114 to 145 CPU seconds a
+       corner against the 120 planned, and an offset trim sample 30 to 56 s against 20
        (open list).
      - runs/cpu_time.md, and the CPU seconds that .ci/run prints at its end
    * - D2

@@ -37,7 +37,7 @@ Every figure below is the worst of the corners tt (1.8 V, 27 C), ss_cold (ss, 1.
 
 Every binding row and both stretch rows also hold at the five crossings of the specification's ranges on the drawn core, where the whole-circuit conversion converts both ends of the span and every block bench was rerun (runs/crossings.md). The offset trim over mismatch samples and the leaves' own benches were not run at the crossings. The model, its agreement with the transistors, the decimator, the logic testbench and the logic's flow rows are not built yet, and stand on the open list in `signoff/pending` with every other open item.
 
-The trim decoder is a synthesized netlist of its own, which the whole circuit and every block bench instantiate with each trim pin driven through 1 kohm, and every job of the sign-off runs one ngspice at a time, so `signoff run -j N` is the machine's load. On that clean clone `bash .ci/run` passed in 866 s and 5,901 CPU seconds on 8 cores, within the 20 minutes and 7,000 CPU seconds budgeted, after the block benches capped each gmin step at 15 iterations and the loops bench let gmin fall faster (runs/cpu_time.md). One whole-circuit run at ss_cold takes about 258 s of analysis at 0.65 V with other jobs on the machine, within the plan's 300 s but over its 200 s aim; the loops bench took 114 to 131 CPU seconds a corner in this and a second CI run against the 120 planned, and an offset trim sample 30 to 51 s against 20; all three stand on the open list.
+The trim decoder is a synthesized netlist of its own, which the whole circuit and every block bench instantiate with each trim pin driven through 1 kohm, and every job of the sign-off runs one ngspice at a time, so `signoff run -j N` is the machine's load. On that clean clone `bash .ci/run` passed in 866 s and 5,901 CPU seconds on 8 cores, within the 20 minutes and 7,000 CPU seconds budgeted, after the block benches capped each gmin step at 15 iterations and the loops bench let gmin fall faster (runs/cpu_time.md). One whole-circuit run at ss_cold takes about 258 s of analysis at 0.65 V with other jobs on the machine, within the plan's 300 s but over its 200 s aim; the loops bench took 114 to 145 CPU seconds a corner in this and three later CI runs against the 120 planned, and an offset trim sample 30 to 56 s against 20; all three stand on the open list.
 
 ## The drawn core
 
