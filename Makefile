@@ -7,7 +7,7 @@ RTL := $(wildcard rtl/*.sv)
 LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 export TMPDIR := /tmp
 
-.PHONY: all netlists logic test plots two-conversions crossings strings-metal clean
+.PHONY: all netlists logic test plots two-conversions startup-outputs crossings strings-metal clean
 
 all: netlists logic layout
 
@@ -61,6 +61,11 @@ plots: layout
 # Run two consecutive conversions, a record too long for CI (see runs/two_conversions.md)
 two-conversions: all
 	signoff sim signoff/ph_adc.toml two_conversions --corner tt --out build/two_conv
+
+# Time both converter outputs after the start-up bench's supply ramps, a record too long for CI
+# (see runs/startup_outputs.md)
+startup-outputs: all
+	signoff sim signoff/ph_adc.toml startup_outputs --corner tt,ss_cold,ff_hot -j 3 --out build/startup_outputs
 
 # Run the whole-circuit conversion and each block's shortest benches at the crossings of the
 # ranges (see runs/crossings.md)

@@ -119,6 +119,10 @@ def test_settling_times_exponential_currents(tmp_path):
     assert figures["settle_us"][2:] == [150, 150, 150]
     assert "vector settle_current_absent is not available" in output
 
+    # Timed from the end of the supply ramp into a 0.1% band, under a figure name of its own
+    assert figures["output_settle_us_fast"] == [pytest.approx(64.08, abs=0.1)]
+    assert figures["output_settle_us"] == [pytest.approx(64.08, abs=0.1)]
+
 
 def test_drift_of_known_temperature_coefficients(tmp_path):
     output, figures = run_deck("drift_known.sp", tmp_path)

@@ -24,10 +24,12 @@ foreach name fast slow ringing
   let settle_supply_$name = v($name)
   let settle_current_$name = i(v{$name}_meter)
   let settle_final_$name = 0.5u
+  let settle_nominal_$name = 0.5u
 end
+set settle_level = 0.9
 set settle_window = 150e-6
 set settle_band = 0.02
-set settle_nominal = 0.5e-6
+set settle_figure = settle_us
 
 * Time both healthy ramps with the slower first, then last
 set settle_names = ( fast slow )
@@ -54,7 +56,19 @@ set settle_names = ( absent )
 .control
 
 * Time the fast ramp against a nominal current that its steady current misses by 37.5%
-set settle_nominal = 0.8e-6
+let settle_nominal_fast = 0.8u
+set settle_names = ( fast )
+.endc
+.include ../../benches/measure/settling.inc
+
+.control
+
+* Time the fast ramp from the end of its supply ramp at 10 us into a 0.1% band, which the current
+* enters at 5 us + 10 us ln 1000 = 74.08 us, 64.08 us after the end of the ramp
+let settle_nominal_fast = 0.5u
+set settle_level = 1
+set settle_band = 0.001
+set settle_figure = output_settle_us
 set settle_names = ( fast )
 .endc
 .include ../../benches/measure/settling.inc
