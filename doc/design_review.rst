@@ -357,3 +357,9 @@ and records, with a resistance extraction and DC solves of the strings on a scra
      - A recorded whole-circuit sweep of nine inputs at tt beside the model's full-sweep
        INL, with the model. Not built yet (open list).
      - The model's full-sweep record, not built yet
+   * - D11
+     - The startup row times the bias alone, and no document said how long the converter
+       outputs take to settle after power-up.
+     - Moderate
+     - The README gives the wait before the first valid conversion, 1.5 ms.
+     - runs/startup_outputs.md (`make startup-outputs`)

@@ -27,13 +27,15 @@ Every figure below is the worst of the corners tt (1.8 V, 27 C), ss_cold (ss, 1.
 | Phase margin, converter loop (stability_v2i) | at least 55 deg | 69.3 deg | tt |
 | Phase margin, integrator 1 (stability_integrator1) | at least 55 deg | 109 deg | ss_cold |
 | Phase margin, integrator 2 (stability_integrator2) | at least 55 deg | 73.5 deg | ff_hot |
-| Bias settling after a supply ramp (startup) | at most 100 us | 11.5 us | ss_cold |
+| Bias current settling after a supply ramp (startup) | at most 100 us | 11.5 us | ss_cold |
 | Residual offset after trim, 40 samples at tt (offset_after_trim) | at most 0.6 mV | 0.262 mV | tt sample 35 |
 | Phase margin, dump buffer (stability_dump, a row of the project's own) | at least 55 deg | 102 deg | ff_hot |
 | Offset DAC zero movement over supply and temperature (offset_zero_drift, a row of the project's own) | at most 0.333 steps | 0.0918 steps | ss_cold |
 | Gain error before trim, 40 samples at tt (gain_error_before_trim, a row of the project's own) | at most 2.25% | 0.373% | tt sample 28 |
 | Stretch: noise (noise_stretch) | at most 30 uV | 26.9 uV | ss_cold |
 | Stretch: nonlinearity (linearity_stretch) | at most 0.25 mV | 0.0539 mV | ss_cold |
+
+The startup row times the bias current alone. Both converters' output currents settle much later: they stay within 0.1% of their final values from 1.46 ms after the supply reaches its final value, worst at ss_cold (reference converter, 10 us ramp), with v2i, strings and dac extracted and the rest as schematics, from `make startup-outputs` on commit 0fd91b1 (runs/startup_outputs.md). No limit of the specification applies to this time.
 
 Every binding row and both stretch rows also hold at the five crossings of the specification's ranges on the drawn core, where the whole-circuit conversion converts both ends of the span and every block bench was rerun (runs/crossings.md). The offset trim over mismatch samples and the leaves' own benches were not run at the crossings. The model, its agreement with the transistors, the decimator, the logic testbench and the logic's flow rows are not built yet, and stand on the open list in `signoff/pending` with every other open item.
 
@@ -79,7 +81,7 @@ While you work on one bench, run it at one corner:
 
     signoff sim signoff/ph_adc.toml conversion --corner tt
 
-Runs too long for CI are make targets, and their records are kept in `runs/` with the command that made them. `make crossings` runs the whole-circuit conversion and each block's shortest benches at the crossings of the specification's ranges (slow and cold with low passives, fast and hot at low supply, fast and hot with high passives, and the skewed corners fs and sf at 1.7 V and 0 C) from `crossings/ph_adc_crossings.toml`. `make two-conversions` runs two consecutive whole-circuit conversions, `make strings-metal` checks the strings' metal at DC from a resistance extraction, and `make plots` redraws the committed figures.
+Runs too long for CI are make targets, and their records are kept in `runs/` with the command that made them. `make crossings` runs the whole-circuit conversion and each block's shortest benches at the crossings of the specification's ranges (slow and cold with low passives, fast and hot at low supply, fast and hot with high passives, and the skewed corners fs and sf at 1.7 V and 0 C) from `crossings/ph_adc_crossings.toml`. `make two-conversions` runs two consecutive whole-circuit conversions, `make startup-outputs` times both converters' output currents after the start-up bench's supply ramps, `make strings-metal` checks the strings' metal at DC from a resistance extraction, and `make plots` redraws the committed figures.
 
 `bash .ci/run` installs what it needs, builds from source, runs the tests and signs off every configuration in `signoff/`, as CI does.
 
@@ -95,6 +97,8 @@ Runs too long for CI are make targets, and their records are kept in `runs/` wit
 | gain_trim_0 to gain_trim_6 | input | Static, two's complement, 0.06% a step |
 | offset_trim_0 to offset_trim_6 | input | Static, two's complement, 0.35 mV a step |
 | bitstream | output | Modulator decision, registered on the falling clock edge |
+
+After power-up, wait 1.5 ms from the moment the supply reaches its final value before the first conversion is valid, because the converter outputs settle slowly; the time comes from the `make startup-outputs` run given under Results.
 
 The decimator with its `code` and `valid` outputs is not built yet and is on the open list.
 
