@@ -1,6 +1,6 @@
 # Converter output settling after a supply ramp
 
-Made with `make startup-outputs` (`signoff sim signoff/ph_adc.toml startup_outputs --corner tt,ss_cold,ff_hot -j 3 --out build/startup_outputs`) on commit 0fd91b1. v2i, strings and dac are simulated from their extraction (capacitance only), and the other blocks and the trim decoder's kit cells from the schematic. The run took 530 s on 8 cores and 1,554 CPU seconds (user and system), one other simulation sharing the machine for its first three minutes.
+Made with `make startup-outputs` (`signoff sim signoff/ph_adc.toml startup_outputs --corner tt,ss_cold,ff_hot -j 3 --out build/startup_outputs`) on the working tree that was then committed unchanged as 0fd91b1. v2i, strings and dac are simulated from their extraction (capacitance only), and the other blocks and the trim decoder's kit cells from the schematic. The run took 530 s on 8 cores and 1,554 CPU seconds (user and system), one other simulation sharing the machine for its first three minutes.
 
 The deck, benches/startup_outputs.sp, holds the start-up bench's two copies: the whole modulator in reset as at power-up (integrators held, decision low, both trim words at 0 through 1 kohm), the electrode at 0.9 V through 10 Mohm and 20 pF, the bench reference at 1.2 V through 100 ohm, and supplies that ramp from 0 V to the corner's vdd in 10 us and in 1 ms. It reads each converter's output current where it leaves for the DAC, and times it from the moment the supply reaches its final value to the last moment the current leaves a band of 0.1% about its steady value, the value of an operating point at the full supply. The run observes 3 ms after each ramp ends.
 
