@@ -39,7 +39,7 @@ The startup row times the bias current alone. Both converters' output currents s
 
 Every binding row and both stretch rows also hold at the five crossings of the specification's ranges on the drawn core, where the whole-circuit conversion converts both ends of the span and every block bench was rerun (runs/crossings.md). The offset trim over mismatch samples and the leaves' own benches were not run at the crossings. The model, its agreement with the transistors, the decimator, the logic testbench and the logic's flow rows are not built yet, and stand on the open list in `signoff/pending` with every other open item.
 
-The trim decoder is a synthesized netlist of its own, which the whole circuit and every block bench instantiate with each trim pin driven through 1 kohm, and every job of the sign-off runs one ngspice at a time, so `signoff run -j N` is the machine's load. On that clean clone `bash .ci/run` passed in 866 s and 5,901 CPU seconds on 8 cores, within the 20 minutes and 7,000 CPU seconds budgeted, after the block benches capped each gmin step at 15 iterations and the loops bench let gmin fall faster (runs/cpu_time.md). One whole-circuit run at ss_cold takes about 258 s of analysis at 0.65 V with other jobs on the machine, within the plan's 300 s but over its 200 s aim; the loops bench took 114 to 145 CPU seconds a corner in this and three later CI runs against the 120 planned, and an offset trim sample 30 to 56 s against 20; all three stand on the open list. CI on commit 15c30ac, whose benches solve the same netlists, gave every row figure equal but took 1,387 s and 9,440 CPU seconds, over both budgets: its benches took 1.3 to 2.0 times their CPU time of the fe21a58 run, for the same Newton iterations where compared (runs/cpu_time.md). CI's time stands on the open list.
+The trim decoder is a synthesized netlist of its own, which the whole circuit and every block bench instantiate with each trim pin driven through 1 kohm, and every job of the sign-off runs one ngspice at a time, so `signoff run -j N` is the machine's load. On that clean clone `bash .ci/run` passed in 866 s and 5,901 CPU seconds on 8 cores, within the 20 minutes and 7,000 CPU seconds budgeted, after the block benches capped each gmin step at 15 iterations and the loops bench let gmin fall faster (runs/cpu_time.md). One whole-circuit run at ss_cold takes about 258 s of analysis at 0.65 V with other jobs on the machine, within the plan's 300 s but over its 200 s aim; the loops bench took 114 to 145 CPU seconds a corner in this and three later CI runs against the 120 planned, and an offset trim sample 30 to 56 s against 20; all three stand on the open list. CI on commits 15c30ac and b5c2e6d, whose benches solve the same netlists, gave every row figure equal but took 1,387 s and 9,440 CPU seconds, and 1,092 s and 7,294 CPU seconds, over the CPU budget both times: their benches took up to 2.0 and 1.7 times their CPU time of the fe21a58 run, for the same Newton iterations where compared (runs/cpu_time.md). CI's CPU time stands on the open list.
 
 ## The drawn core
 

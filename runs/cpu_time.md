@@ -52,8 +52,9 @@ Both made by `bash .ci/run` on a clean clone with an empty HOME and the shared f
 | fe21a58 | 0 | 866 | 5901 | 1754 | 1554 (30 to 49 s a sample, median 38) | 343 (121.2, 115.0 and 113.8 at tt, ss_cold and ff_hot) and 325 (103.4 to 111.6) | 581 | 370 | 309 | 206 | 88 | 151 |
 | ef1b2be (benches as fe21a58) | 0 | 839 | 5628 | 1565 | 1539 (33 to 51 s a sample, median 39) | 377 (125.5, 131.3 and 126.5 at tt, ss_cold and ff_hot) and 352 (115.7 to 120.0) | 510 | 407 | 247 | 194 | 98 | 133 |
 | 15c30ac (benches as 450b8bb; the start-up bench's netlist moved into an include, equal line for line) | 0 | 1387 | 9440 | 2795 | 2792 (50 to 87 s a sample, median 69) | 685 (225.7, 225.9 and 233.7 at tt, ss_cold and ff_hot) and 517 (168.4 to 176.4) | 818 | 610 | 284 | 269 | 158 | 216 |
+| b5c2e6d (benches as 15c30ac) | 0 | 1092 | 7294 | 2085 | 2090 (40 to 68 s a sample, median 53) | 565 (177.8, 198.8 and 188.4 at tt, ss_cold and ff_hot) and 464 (146.3 to 164.2) | 598 | 529 | 189 | 235 | 143 | 151 |
 
-On fe21a58 the macro's sign-off took 852 s (729 s of specification rows and 122 s for the planted fault, caught) and ended SIGNOFF OPEN with only the six model, logic and flow rows open; dac, strings and v2i took 31, 41 and 30 s beside it, each SIGNOFF PASS. Every row figure equals that of the run on eb93665 to the digits recorded then. The conversion bench did not change between the two and took 2094 and 1754 CPU seconds, so the load of the machine moves a bench's time by about a sixth from run to run. The CPU is within the 7,000 seconds budgeted, and the wall time within the 20 minutes. The run on ef1b2be, whose benches are those of fe21a58, took 839 s and 5,628 CPU seconds (the macro's sign-off 828 s, the leaves 28, 36 and 24 s, each SIGNOFF PASS) with every row figure equal. Two more CI runs passed: on 2a822a7 (records only) in 910 s and 5,901 CPU seconds, and on 450b8bb (the noise bench solving each operating point once) in 905 s and 6,002 CPU seconds, both with every row figure equal; the loops bench took 132.6 to 140.9 and 136.3 to 145.0 CPU seconds a corner there, with the same iterations, so its time moves with the machine's load by about a quarter, and an offset trim sample took 32 to 53 s and 31 to 56 s. The loops bench took 113.8 to 145.0 CPU seconds a corner over the four runs against the 120 planned, and an offset trim sample 30 to 56 s against 20; both stand on the open list. The run on 15c30ac (`/usr/bin/time bash .ci/run`, clean clone, empty HOME, 8 cores, no other simulation on the machine) ended as before, with the macro SIGNOFF OPEN on the six model, logic and flow rows alone, the fault caught, dac, strings and v2i SIGNOFF PASS, and every row figure equal to fe21a58's, but took 1,387 s and 9,440 CPU seconds (9,301 user and 140 system), over the 20 minutes and the 7,000 CPU seconds budgeted. Its benches did the same work at a lower speed: the loops bench took the same 55,610, 57,702 and 55,961 iterations at tt, ss_cold and ff_hot as before in 225.7 to 233.7 CPU seconds, and the start-up bench at ss_cold the same 8,153 iterations as a `signoff sim` run of commit 02ac26f's bench earlier that day. Each bench took 1.3 to 2.0 times its CPU time of the fe21a58 run (the noise bench, halved in 450b8bb, 0.9 times). CI's time stands on the open list.
+On fe21a58 the macro's sign-off took 852 s (729 s of specification rows and 122 s for the planted fault, caught) and ended SIGNOFF OPEN with only the six model, logic and flow rows open; dac, strings and v2i took 31, 41 and 30 s beside it, each SIGNOFF PASS. Every row figure equals that of the run on eb93665 to the digits recorded then. The conversion bench did not change between the two and took 2094 and 1754 CPU seconds, so the load of the machine moves a bench's time by about a sixth from run to run. The CPU is within the 7,000 seconds budgeted, and the wall time within the 20 minutes. The run on ef1b2be, whose benches are those of fe21a58, took 839 s and 5,628 CPU seconds (the macro's sign-off 828 s, the leaves 28, 36 and 24 s, each SIGNOFF PASS) with every row figure equal. Two more CI runs passed: on 2a822a7 (records only) in 910 s and 5,901 CPU seconds, and on 450b8bb (the noise bench solving each operating point once) in 905 s and 6,002 CPU seconds, both with every row figure equal; the loops bench took 132.6 to 140.9 and 136.3 to 145.0 CPU seconds a corner there, with the same iterations, so its time moves with the machine's load by about a quarter, and an offset trim sample took 32 to 53 s and 31 to 56 s. The loops bench took 113.8 to 145.0 CPU seconds a corner over the four runs against the 120 planned, and an offset trim sample 30 to 56 s against 20; both stand on the open list. The run on 15c30ac (`/usr/bin/time bash .ci/run`, clean clone, empty HOME, 8 cores, no other simulation on the machine) ended as before, with the macro SIGNOFF OPEN on the six model, logic and flow rows alone, the fault caught, dac, strings and v2i SIGNOFF PASS, and every row figure equal to fe21a58's, but took 1,387 s and 9,440 CPU seconds (9,301 user and 140 system), over the 20 minutes and the 7,000 CPU seconds budgeted. Its benches did the same work at a lower speed: the loops bench took the same 55,610, 57,702 and 55,961 iterations at tt, ss_cold and ff_hot as before in 225.7 to 233.7 CPU seconds, and the start-up bench at ss_cold the same 8,153 iterations as a `signoff sim` run of commit 02ac26f's bench earlier that day. Each bench took 1.3 to 2.0 times its CPU time of the fe21a58 run (the noise bench, halved in 450b8bb, 0.9 times). The next run, on b5c2e6d (records only since 15c30ac; `/usr/bin/time bash .ci/run` on a clean clone with the shared folder beside it and an empty HOME, no other simulation on the machine), ended with the same verdicts and every row figure equal, in 1,092 s and 7,294 CPU seconds (7,180 user and 114 system): within the 20 minutes, over the 7,000 CPU seconds, with the loops bench at 177.8 to 198.8 CPU seconds a corner for the same iterations and each bench at 1.0 to 1.7 times its fe21a58 time. CI's CPU time stands on the open list.
 
 ## Attempts at the 200 s aim of one whole-circuit run
 
